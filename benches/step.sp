@@ -1,0 +1,110 @@
+* guillo first step: settling and swing of the largest residue at both extreme inputs
+.include $ROOT/spice/guillo_analog.sp
+.param vinv=1.97
+
+* SUPPLIES AND SOURCES
+vavdd avdd 0 pwl(0 0 50n {vdd})
+vdvdd dvdd 0 pwl(0 0 50n {dvdd})
+vrefsrc vrefs 0 pwl(0 0 50n 2.0)
+rref vrefs vref 50
+vinsrc vins 0 {vinv}
+rin vins vin 10k
+ibiassrc 0 ibias 10u
+rbias ibias 0 10meg
+
+* CLOCK
+* Thirteen periods of acquisition, then CLK stays high, so the first step's phi1 lasts long
+* enough to read its final value. Cycle 12 releases the core and cycle 13 is the first step.
+vclkrun clkrun 0 pulse(0 {dvdd} 0 1n 1n 49n 100n 13)
+vclkhold clk clkrun pwl(0 0 1300n 0 1301n {dvdd})
+
+* SEQUENCER OUTPUTS
+* The controls change 0.5 ns after the edge that launches them and pass 2 kohm, the drive of a
+* standard cell, as the sequencer's would.
+vacq acqs 0 pwl(0 {dvdd} 1200.5n {dvdd} 1201n 0)
+vcaz cazs 0 pwl(0 0 1200.5n 0 1201n {dvdd})
+vshare shares 0 pwl(0 0 1250.5n 0 1251n {dvdd})
+vsub subs 0 pwl(0 0 1250.5n 0 1251n {dvdd})
+vdadd dadds 0 0
+vpd pd 0 0
+racq acqs acq 2k
+rcaz cazs caz 2k
+rshare shares share 2k
+rsub subs sub 2k
+rdadd dadds dadd 2k
+
+xdut vin vref ibias clk pd acq caz share sub dadd decision avdd dvdd 0 guillo_analog
+xload loadout decision dvdd 0 sg13g2_buf_1
+cdec decision 0 5f
+
+* OTA GAIN AGAINST OUTPUT LEVEL
+* A servo holds the output of a second OTA at vset, so the slope of vset against the input
+* difference is the open-loop gain into the accumulator's load.
+xota vcmg servo otaout nbiasg pbiasg avdd avdd 0 guillo_ota
+xbiasg ibiasg vref 0 nbiasg pbiasg vcmg avdd 0 guillo_bias
+ibiasg 0 ibiasg 10u
+vsweep sweep 0 0
+bset vset 0 v = 0.3 + v(sweep)*({vdd} - 0.6)
+eservo servo vcmg otaout vset 1000
+cotaout otaout 0 1.4p
+
+.tran 0.2n 1.8u uic
+
+.control
+save v(xdut.out) v(xdut.xcore.vg) v(xdut.phi1) v(avdd) v(otaout) v(servo) v(vcmg) v(vset)
+dc vsweep 0 1 0.004
+let gain_db = db(abs(deriv(v(otaout))/deriv(v(servo) - v(vcmg))))
+let worst = 0
+let vgworst = 10
+foreach vinv 1.97 0.03
+  alterparam vinv = $vinv
+  reset
+  tran 0.2n 1.8u uic
+  meas tran supply find v(avdd) at=1u
+  let half = supply/2
+  meas tran tphi when v(xdut.phi1)=$&half rise=1 td=1.29u
+  let tsettle = tphi + 50e-9
+  let tfinal = tphi + 450e-9
+  meas tran outend find v(xdut.out) at=$&tsettle
+  meas tran outfinal find v(xdut.out) at=$&tfinal
+  meas tran outaz find v(xdut.out) at=1.29u
+  meas tran outmax max v(xdut.out) from=1.29u to=1.8u
+  meas tran outmin min v(xdut.out) from=1.29u to=1.8u
+  meas tran vgmin min v(xdut.xcore.vg) from=1.29u to=1.8u
+  let err = abs(outend - outfinal)/(2.0/512)
+  let step = outfinal - outaz
+  echo "err_lsb_$vinv = $&err"
+  echo "step_v_$vinv = $&step"
+  if err gt worst
+    let worst = err
+  end
+  if vgmin lt vgworst
+    let vgworst = vgmin
+  end
+end
+echo "err_lsb = $&worst"
+echo "vg_min_v = $&vgworst"
+
+* SWING MARGIN against the gain at OUT_az, over both runs
+setplot dc1
+let level = tran1.outaz
+meas dc gaz find gain_db when v(otaout)=$&level
+let edge = gaz - 6
+meas dc lowedge find v(vset) when gain_db=$&edge cross=1
+meas dc highedge find v(vset) when gain_db=$&edge cross=last
+let margin = 1e3*(highedge - tran1.outmax)
+if 1e3*(highedge - tran2.outmax) lt margin
+  let margin = 1e3*(highedge - tran2.outmax)
+end
+if 1e3*(tran1.outmin - lowedge) lt margin
+  let margin = 1e3*(tran1.outmin - lowedge)
+end
+if 1e3*(tran2.outmin - lowedge) lt margin
+  let margin = 1e3*(tran2.outmin - lowedge)
+end
+echo "gain_az_db = $&gaz"
+echo "edge_low_v = $&lowedge"
+echo "edge_high_v = $&highedge"
+echo "margin_mv = $&margin"
+.endc
+.end

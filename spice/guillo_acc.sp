@@ -1,0 +1,72 @@
+* The release at the end of acquisition runs in order: auto-zero switch, VG switch (the sampling
+* instant), then the T-plate switches (acqt, also to the divider). Each step waits one delay cell.
+* S plates face VG. Junction areas follow the kit's default formula (as = 0).
+
+.include guillo_gates.sp
+
+* Release delay, 2 to 4.5 ns over corners
+.subckt guillo_delay in out avdd vss
+XMN1 mid in vss vss sg13_hv_nmos w=0.3u l=3u $ long channels set the delay
+XMP1 mid in avdd avdd sg13_hv_pmos w=0.6u l=3u
+XMN2 out mid vss vss sg13_hv_nmos w=0.3u l=3u
+XMP2 out mid avdd avdd sg13_hv_pmos w=0.6u l=3u
+XCW mid vss cparasitic c=1f
+.ends guillo_delay
+
+.subckt guillo_acc vin vg out inn phi2 acq caz acqt cmpaz avdd vss
+
+* CAPACITORS
+XCS cst vg cap_cmim w=25.82u l=25.82u $ Cs = Cu
+XCF1 out vg cap_cmim w=25.82u l=25.82u $ Cf = 2 Cu, two units
+XCF2 out vg cap_cmim w=25.82u l=25.82u
+XCOZ1 inn vg cap_cmim w=25.82u l=25.82u $ Coz = 2 Cu keeps the auto-zero pedestal small
+XCOZ2 inn vg cap_cmim w=25.82u l=25.82u
+XCPVG vg vss cparasitic c=30f $ five S plates over the substrate, estimated
+XCPST cst vss cparasitic c=2f $ T plates, estimated
+XCPOUT out vss cparasitic c=4f
+XCPINN inn vss cparasitic c=4f
+
+* RELEASE ORDER
+XIAQ acq acq_b avdd vss guillo_inv
+XIAZ acq_b az_n avdd vss guillo_inv
+XDVG acq vg_on avdd vss guillo_delay
+XDT vg_on acqt_x avdd vss guillo_delay
+XIT1 acqt_x acqt_b avdd vss guillo_inv
+XIT2 acqt_b acqt avdd vss guillo_inv
+
+* AUTO-ZERO SWITCH, out to inn
+XMAZN out az_n inn vss sg13_hv_nmos w=4u l=0.6u $ about 1.5 kohm at 1.5 V, keeps the auto-zero loop above 60 degrees
+XMAZP out acq_b inn avdd sg13_hv_pmos w=8u l=0.5u
+XMAZN1 inn acq_b inn vss sg13_hv_nmos w=2u l=0.6u $ half-size dummies on the held side
+XMAZP1 inn az_n inn avdd sg13_hv_pmos w=4u l=0.5u
+
+* VG SWITCH
+XMVG vg vg_on vss vss sg13_hv_nmos w=2u l=0.6u $ holds VG while Cs.T tracks VIN; its pedestal is stored
+
+* INPUT SAMPLING
+XMSN vin acqt cst vss sg13_hv_nmos w=2u l=0.6u $ 10 kohm source dominates, 10 ns tracking
+XMSP vin acqt_b cst avdd sg13_hv_pmos w=4u l=0.5u
+
+* TRANSFER, Cs.T to VSS from cycle 23
+XNXF acq caz xfer_early avdd vss guillo_nor2
+XIXF xfer_early xfer_off avdd vss guillo_inv
+XDXF xfer_off xfer avdd vss guillo_slowinv
+XMXF cst xfer vss vss sg13_hv_nmos w=2u l=0.6u
+
+* COMPARATOR STORAGE, held to the end of cycle 22 phi2
+XNCZ caz phi2 cazp_b avdd vss guillo_nand2
+XNCA acq_b cazp_b cmpaz avdd vss guillo_nand2
+
+* WIRES
+XCW1 acq_b vss cparasitic c=1f
+XCW2 az_n vss cparasitic c=1f
+XCW3 vg_on vss cparasitic c=1f
+XCW4 acqt_x vss cparasitic c=1f
+XCW5 acqt_b vss cparasitic c=1f
+XCW6 acqt vss cparasitic c=5f
+XCW7 xfer_early vss cparasitic c=1f
+XCW8 xfer_off vss cparasitic c=1f
+XCW9 xfer vss cparasitic c=1f
+XCW10 cazp_b vss cparasitic c=1f
+XCW11 cmpaz vss cparasitic c=5f
+.ends guillo_acc

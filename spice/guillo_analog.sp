@@ -1,0 +1,60 @@
+* Every DVDD control crosses to AVDD in a kit LevelUp and then waits in a latch that is transparent
+* only in the opposite phase, so it cannot move while its own phase is high.
+
+.include guillo_clkgen.sp
+.include guillo_bias.sp
+.include guillo_core.sp
+.include guillo_comp.sp
+
+.subckt guillo_analog vin vref ibias clk pd acq_r caz_r share_r sub_r dadd_r decision avdd dvdd vss
+
+* LEVEL SHIFTERS
+XLCLK dvdd avdd vss clk clk_a sg13g2_LevelUp
+XLPD dvdd avdd vss pd pd_a sg13g2_LevelUp
+XLACQ dvdd avdd vss acq_r acq_h sg13g2_LevelUp
+XLCAZ dvdd avdd vss caz_r caz_h sg13g2_LevelUp
+XLSHARE dvdd avdd vss share_r share_h sg13g2_LevelUp
+XLSUB dvdd avdd vss sub_r sub_h sg13g2_LevelUp
+XLDADD dvdd avdd vss dadd_r dadd_h sg13g2_LevelUp
+XIEN pd_a en avdd vss guillo_inv
+
+* RETIMING LATCHES
+* acq and caz are both launched on the rising edge: acq then releases the core when phi2 opens its
+* latch, and caz holds the comparator's storage to the end of that phi2.
+XQACQ acq_h phi2 acq avdd vss guillo_latch
+XQCAZ caz_h phi1 caz avdd vss guillo_latch
+XQSHARE share_h phi2 share avdd vss guillo_latch
+XQSUB sub_h phi2 sub avdd vss guillo_latch
+XQDADD dadd_h phi1 dadd avdd vss guillo_latch
+
+* BLOCKS
+XCLK clk_a en phi1 phi1e phi2 phi2e strobe avdd vss guillo_clkgen
+XBIAS ibias vref pd_a nbias pbias vcm avdd vss guillo_bias
+XCORE vin vref vcm out nbias pbias en phi1 phi1e phi2 phi2e acq caz share sub dadd cmpaz avdd vss
++ guillo_core
+XCOMP out cmpaz strobe en nbias decision avdd dvdd vss guillo_comp
+
+* WIRES BETWEEN BLOCKS
+XCW1 clk_a vss cparasitic c=5f
+XCW2 pd_a vss cparasitic c=5f
+XCW3 en vss cparasitic c=5f
+XCW4 phi1 vss cparasitic c=5f
+XCW5 phi1e vss cparasitic c=5f
+XCW6 phi2 vss cparasitic c=5f
+XCW7 phi2e vss cparasitic c=5f
+XCW8 strobe vss cparasitic c=5f
+XCW9 acq vss cparasitic c=5f
+XCW10 caz vss cparasitic c=5f
+XCW11 share vss cparasitic c=5f
+XCW12 sub vss cparasitic c=5f
+XCW13 dadd vss cparasitic c=5f
+XCW14 out vss cparasitic c=5f
+XCW15 nbias vss cparasitic c=5f
+XCW16 pbias vss cparasitic c=5f
+XCW17 vcm vss cparasitic c=5f
+XCW19 acq_h vss cparasitic c=5f
+XCW20 caz_h vss cparasitic c=5f
+XCW21 share_h vss cparasitic c=5f
+XCW22 sub_h vss cparasitic c=5f
+XCW23 dadd_h vss cparasitic c=5f
+.ends guillo_analog

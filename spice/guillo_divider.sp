@@ -1,0 +1,108 @@
+* S plates close on the outer phases (phi1, phi2) and T plates on the inner ones (phi1e, phi2e), so a
+* T plate always closes after its S plate and opens before it. The share switch opens first while both
+* S plates are held, and its channel charge splits evenly between t1 and t2.
+* Switches that open between two held nodes carry half-size dummies on both sides, driven by the
+* complement of their gates. C2.T is always floating when a C2.S switch opens, so nearly all of that
+* switch's channel charge leaves on its low-impedance side: the VG switch gets one full-size dummy on
+* VG, and the VSS switch none.
+* t1 and t2 see the same devices in the same states during a share, so their parasitics match.
+* Junction areas follow the kit's default formula (as = 0).
+
+.include guillo_gates.sp
+
+.subckt guillo_divider vref vg t1 t2 phi1 phi1e phi2 phi2e share sub dadd acqt avdd vss
+
+* CAPACITORS
+XC1 t1 vss cap_cmim w=25.82u l=25.82u $ Cu = 1 pF, 0.04 % sigma by the kit's mismatch model
+XC2 t2 c2s cap_cmim w=25.82u l=25.82u
+XCP1 t1 vss cparasitic c=3f $ T plate and wire, estimated
+XCP2 t2 vss cparasitic c=3f
+XCPS c2s vss cparasitic c=8f $ S plate over the substrate and wire, estimated
+
+* CONTROL DECODE
+XNSS share sub sharesub_b avdd vss guillo_nand2
+XISS sharesub_b sharesub avdd vss guillo_inv
+XIDA dadd dadd_b avdd vss guillo_inv
+XIAQ acqt acqt_b avdd vss guillo_inv
+
+* SHARE: t1 to t2 on phi1e, slow on, fast off
+XNSH share phi1e share_x avdd vss guillo_nand2
+XDSN share_x share_n avdd vss guillo_slowinv
+XISP share_x share_y avdd vss guillo_inv
+XDSP share_y share_p avdd vss guillo_slowfall
+XMSHN t1 share_n t2 vss sg13_hv_nmos w=1u l=0.6u $ 3 kohm with the PMOS at 1 V, settles 0.5 pF in 10 tau
+XMSHP t1 share_p t2 avdd sg13_hv_pmos w=2u l=0.5u
+XMSHN1 t1 share_p t1 vss sg13_hv_nmos w=0.5u l=0.6u $ half-size dummies, both sides
+XMSHN2 t2 share_p t2 vss sg13_hv_nmos w=0.5u l=0.6u
+XMSHP1 t1 share_n t1 avdd sg13_hv_pmos w=1u l=0.5u
+XMSHP2 t2 share_n t2 avdd sg13_hv_pmos w=1u l=0.5u
+
+* C1 TO VREF in acquisition
+XIRF acqt ref_p avdd vss guillo_inv
+XIRN ref_p ref_n avdd vss guillo_inv
+XMRFN vref ref_n t1 vss sg13_hv_nmos w=0.5u l=0.6u $ charges 1 pF to VREF in 2 us with room to spare
+XMRFP vref ref_p t1 avdd sg13_hv_pmos w=1u l=0.5u
+XMRFN1 t1 ref_p t1 vss sg13_hv_nmos w=0.25u l=0.6u $ dummies on the plate side
+XMRFP1 t1 ref_n t1 avdd sg13_hv_pmos w=0.5u l=0.5u
+
+* C2.T TO VSS in acquisition and on phi2e
+XNTG acqt_b phi2e_b t2g_x avdd vss guillo_nand2
+XIP2E phi2e phi2e_b avdd vss guillo_inv
+XIT2 t2g_x t2g_b avdd vss guillo_inv
+XIT3 t2g_b t2g avdd vss guillo_inv
+XMT2 t2 t2g vss vss sg13_hv_nmos w=1u l=0.6u $ empties C2 from 1 V in 5 tau of 1 ns
+XMT2D t2 t2g_b t2 vss sg13_hv_nmos w=0.5u l=0.6u
+
+* MATCHING LOADS
+* t1 carries an off copy of the C2.T switch and t2 an off copy of the VREF switch, each with its
+* dummies on, which are the states of the real ones during a share.
+XMT1 t1 vss vss vss sg13_hv_nmos w=1u l=0.6u
+XMT1D t1 avdd t1 vss sg13_hv_nmos w=0.5u l=0.6u
+XMR2N vref vss t2 vss sg13_hv_nmos w=0.5u l=0.6u
+XMR2P vref avdd t2 avdd sg13_hv_pmos w=1u l=0.5u
+XMR2N1 t2 avdd t2 vss sg13_hv_nmos w=0.25u l=0.6u
+XMR2P1 t2 vss t2 avdd sg13_hv_pmos w=0.5u l=0.5u
+
+* C2.S TO VG: subtract in the share (phi1), add in the dump (phi2)
+XNVA sharesub phi1 vga_x avdd vss guillo_nand2
+XNVB dadd phi2 vgb_x avdd vss guillo_nand2
+XNVG vga_x vgb_x s2vg avdd vss guillo_nand2
+XIVG s2vg s2vg_b avdd vss guillo_inv
+XIVG2 s2vg_b s2vg_d avdd vss guillo_inv
+XMSVG vg s2vg_d c2s vss sg13_hv_nmos w=1u l=0.6u $ both sides near 0 V, an NMOS is enough
+XMSVG1 vg s2vg_b vg vss sg13_hv_nmos w=1u l=0.6u
+
+* C2.S TO VSS otherwise, break before make through the non-overlap
+XNGA sharesub_b phi1 gsa_x avdd vss guillo_nand2
+XNGB dadd_b phi2 gsb_x avdd vss guillo_nand2
+XNGS gsa_x gsb_x acqt_b s2gnd avdd vss guillo_nand3
+XIGS s2gnd s2gnd_b avdd vss guillo_inv
+XIGS2 s2gnd_b s2gnd_d avdd vss guillo_inv
+XMSGN c2s s2gnd_d vss vss sg13_hv_nmos w=1u l=0.6u
+
+* WIRES
+XCW1 share_x vss cparasitic c=1f
+XCW2 share_n vss cparasitic c=1f
+XCW3 share_y vss cparasitic c=1f
+XCW4 share_p vss cparasitic c=1f
+XCW5 ref_n vss cparasitic c=1f
+XCW6 ref_p vss cparasitic c=1f
+XCW7 t2g vss cparasitic c=1f
+XCW8 t2g_b vss cparasitic c=1f
+XCW9 s2vg_d vss cparasitic c=1f
+XCW10 s2vg_b vss cparasitic c=1f
+XCW11 s2gnd_d vss cparasitic c=1f
+XCW12 s2gnd_b vss cparasitic c=1f
+XCW13 sharesub vss cparasitic c=1f
+XCW14 sharesub_b vss cparasitic c=1f
+XCW15 t2g_x vss cparasitic c=1f
+XCW16 vga_x vss cparasitic c=1f
+XCW17 vgb_x vss cparasitic c=1f
+XCW18 s2vg vss cparasitic c=1f
+XCW19 gsa_x vss cparasitic c=1f
+XCW20 gsb_x vss cparasitic c=1f
+XCW21 s2gnd vss cparasitic c=1f
+XCW22 dadd_b vss cparasitic c=1f
+XCW23 acqt_b vss cparasitic c=1f
+XCW24 phi2e_b vss cparasitic c=1f
+.ends guillo_divider

@@ -1,0 +1,74 @@
+* Junction areas are left at zero so the kit computes them from w and ng.
+
+.subckt guillo_ota inp inn out nbias pbias en avdd vss
+
+* ENABLE
+XMENBN enb en vss vss sg13_hv_nmos w=0.6u l=0.6u
+XMENBP enb en avdd avdd sg13_hv_pmos w=1.5u l=0.5u
+XMPGATEN pbias en pgate vss sg13_hv_nmos w=1u l=0.6u
+XMPGATEP pbias enb pgate avdd sg13_hv_pmos w=2u l=0.5u
+XMPGATEOFF pgate en avdd avdd sg13_hv_pmos w=1u l=0.5u
+XMNGATEN nbias en ngate vss sg13_hv_nmos w=1u l=0.6u
+XMNGATEP nbias enb ngate avdd sg13_hv_pmos w=2u l=0.5u
+XMNGATEOFF ngate enb vss vss sg13_hv_nmos w=1u l=0.6u
+XMSINKOFF sinkgate enb vss vss sg13_hv_nmos w=1u l=0.6u
+XMOUTOFF out enb vss vss sg13_hv_nmos w=1u l=0.6u $ holds out at VSS in power-down
+XMCASCPOFF cascp en avdd avdd sg13_hv_pmos w=0.5u l=0.5u
+XMMIRROROFF mirror enb vss vss sg13_hv_nmos w=0.5u l=0.6u
+XMFOLDMOFF fold_mirror enb vss vss sg13_hv_nmos w=0.5u l=0.6u
+XMFOLDOOFF fold_out enb vss vss sg13_hv_nmos w=0.5u l=0.6u
+XMTAILOFF tail enb vss vss sg13_hv_nmos w=0.5u l=0.6u
+
+* BIAS
+XMSINKSRC cascn pgate avdd avdd sg13_hv_pmos w=13u l=1u ng=1 $ one pbias unit, 10 uA
+XRCASCN cascn sinkgate vss rppd w=0.5u l=107u $ 56 kohm, 0.56 V above the sink gate puts the fold nodes near 0.5 V
+XMSINKDIODE sinkgate sinkgate vss vss sg13_hv_nmos w=10u l=2u ng=2 $ 2 uA/um at 10 uA, L = 2 um for sink output resistance
+XCCASCN cascn vss cap_cmim w=18.26u l=18.26u $ 0.5 pF keeps the cascode gate quiet under the output swing
+XMCASCPSRC cascp ngate vss vss sg13_hv_nmos w=4u l=1u ng=1 $ one nbias unit, 10 uA
+XMCASCP cascp cascp avdd avdd sg13_hv_pmos w=2.5u l=2u $ gm/ID 2.3 at 10 uA, leaves 0.45 V to 0.5 V across the top mirror
+XCCASCP avdd cascp cap_cmim w=18.26u l=18.26u
+
+* INPUT PAIR
+XMTAIL tail pgate avdd avdd sg13_hv_pmos w=208u l=1u ng=16 $ sixteen pbias units, 160 uA
+XMINP fold_mirror inp tail tail sg13_hv_pmos w=200u l=0.45u ng=20 $ gm/ID 11 at 80 uA and ss_hot for 0.9 mS, |Vgs| and |Vgd| stay below 2.2 V
+XMINN fold_out inn tail tail sg13_hv_pmos w=200u l=0.45u ng=20
+
+* INPUT DECOUPLING
+XMCINP vss inp vss vss sg13_hv_nmos w=1000u l=2u ng=100 $ 9 pF of gate in inversion holds inp while the tail swings in a large step, Vgs is VCM
+
+* FOLDING SINKS AND CASCODES
+XMSINKM fold_mirror sinkgate vss vss sg13_hv_nmos w=135u l=2u ng=27 $ 13.5 times the diode, 135 uA
+XMSINKO fold_out sinkgate vss vss sg13_hv_nmos w=135u l=2u ng=27
+XMCASNM mirror cascn fold_mirror vss sg13_hv_nmos w=30u l=0.45u ng=2 $ gm/ID 11 at 55 uA, shortest L for a fast fold node, Vgd below 2.3 V
+XMCASNO out cascn fold_out vss sg13_hv_nmos w=30u l=0.45u ng=2
+
+* TOP MIRROR
+XMTOPM source_mirror mirror avdd avdd sg13_hv_pmos w=13u l=0.5u ng=2 $ gm/ID 6 at 55 uA for a fast mirror pole, Vgs below 1.2 V
+XMTOPO source_out mirror avdd avdd sg13_hv_pmos w=13u l=0.5u ng=2
+XMCASPM mirror cascp source_mirror avdd sg13_hv_pmos w=33u l=0.5u ng=2 $ gm/ID 8 at 55 uA, |Vgd| below 1.5 V
+XMCASPO out cascp source_out avdd sg13_hv_pmos w=33u l=0.5u ng=2
+
+* OUTPUT LOAD
+XCOUT out vss cap_cmim w=12.9u l=12.9u $ 0.25 pF, for the phase margin of the released loop at ff_cold
+
+* WIRE LOAD
+XCW_inp inp vss cparasitic c=5f
+XCW_inn inn vss cparasitic c=5f
+XCW_out out vss cparasitic c=5f
+XCW_nbias nbias vss cparasitic c=5f
+XCW_pbias pbias vss cparasitic c=5f
+XCW_en en vss cparasitic c=5f
+XCW_enb enb vss cparasitic c=1f
+XCW_pgate pgate vss cparasitic c=1f
+XCW_ngate ngate vss cparasitic c=1f
+XCW_sinkgate sinkgate vss cparasitic c=1f
+XCW_cascn cascn vss cparasitic c=1f
+XCW_cascp cascp vss cparasitic c=1f
+XCW_tail tail vss cparasitic c=1f
+XCW_fold_mirror fold_mirror vss cparasitic c=1f
+XCW_fold_out fold_out vss cparasitic c=1f
+XCW_mirror mirror vss cparasitic c=1f
+XCW_source_mirror source_mirror vss cparasitic c=1f
+XCW_source_out source_out vss cparasitic c=1f
+
+.ends guillo_ota
