@@ -136,7 +136,8 @@ foreach config az released share dump idle
   meas ac phase find loopph at=fc
   let pm = 180 + phase
   echo pm_{$config}_deg = $&pm
-  echo fc_{$config}_mhz = "$&fc"
+  let fcmhz = fc/1e6
+  echo fc_{$config}_mhz = "$&fcmhz"
   if pm < pmmin
     let pmmin = pm
     let fcmin = fc

@@ -40,12 +40,18 @@ cdec decision 0 5f
 * OTA GAIN AGAINST OUTPUT LEVEL
 * A servo holds the output of a second OTA at vset, so the slope of vset against the input
 * difference is the open-loop gain into the accumulator's load.
-xota vcmg servo otaout nbiasg pbiasg avdd avdd 0 guillo_ota
-xbiasg ibiasg vref 0 nbiasg pbiasg vcmg avdd 0 guillo_bias
+* It has its own steady supplies, since the ramps above read as 0 V in a DC sweep, and its
+* servo passes a slow RC, so that in the transients it only holds that OTA off to one side.
+vavddg avddg 0 {vdd}
+vrefg vrefg 0 2.0
+xota vcmg servo otaout nbiasg pbiasg avddg avddg 0 guillo_ota
+xbiasg ibiasg vrefg 0 nbiasg pbiasg vcmg avddg 0 guillo_bias
 ibiasg 0 ibiasg 10u
 vsweep sweep 0 0
 bset vset 0 v = 0.3 + v(sweep)*({vdd} - 0.6)
-eservo servo vcmg otaout vset 1000
+eservo servofast vcmg otaout vset 1000
+rservo servofast servo 1meg
+cservo servo 0 1n
 cotaout otaout 0 1.4p
 
 .tran 0.2n 1.8u uic
@@ -54,8 +60,9 @@ cotaout otaout 0 1.4p
 save v(xdut.out) v(xdut.xcore.vg) v(xdut.phi1) v(avdd) v(otaout) v(servo) v(vcmg) v(vset)
 dc vsweep 0 1 0.004
 let gain_db = db(abs(deriv(v(otaout))/deriv(v(servo) - v(vcmg))))
-let worst = 0
-let vgworst = 10
+* Each transient opens a new plot, so the worst cases are kept in shell variables.
+set worst = 0
+set vgworst = 10
 foreach vinv 1.97 0.03
   alterparam vinv = $vinv
   reset
@@ -75,15 +82,15 @@ foreach vinv 1.97 0.03
   let step = outfinal - outaz
   echo "err_lsb_$vinv = $&err"
   echo "step_v_$vinv = $&step"
-  if err gt worst
-    let worst = err
+  if err gt $worst
+    set worst = "$&err"
   end
-  if vgmin lt vgworst
-    let vgworst = vgmin
+  if vgmin lt $vgworst
+    set vgworst = "$&vgmin"
   end
 end
-echo "err_lsb = $&worst"
-echo "vg_min_v = $&vgworst"
+echo "err_lsb = $worst"
+echo "vg_min_v = $vgworst"
 
 * SWING MARGIN against the gain at OUT_az, over both runs
 setplot dc1
