@@ -1,5 +1,7 @@
 guillo_comp testbench
 .include $ROOT/spice/guillo_comp.sp
+* KLU gives wrong .noise results, so this bench keeps the sparse solver.
+.options sparse
 
 .param vaz=1.5 overdrive=0.39m step=0.25
 .param ramp_on=1 steps_on=0 droop_on=0 swing=0.55 shift=0

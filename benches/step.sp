@@ -13,18 +13,19 @@ ibiassrc 0 ibias 10u
 rbias ibias 0 10meg
 
 * CLOCK
-* Thirteen periods of acquisition, then CLK stays high, so the first step's phi1 lasts long
-* enough to read its final value. Cycle 12 releases the core and cycle 13 is the first step.
-vclkrun clkrun 0 pulse(0 {dvdd} 0 1n 1n 49n 100n 13)
-vclkhold clk clkrun pwl(0 0 1300n 0 1301n {dvdd})
+* Forty-eight periods from power-up, as the sequencer waits, then CLK stays high, so the first
+* step's phi1 lasts long enough to read its final value. Cycle 47 releases the core and cycle 48
+* is the first step.
+vclkrun clkrun 0 pulse(0 {dvdd} 0 1n 1n 49n 100n 48)
+vclkhold clk clkrun pwl(0 0 4800n 0 4801n {dvdd})
 
 * SEQUENCER OUTPUTS
 * The controls change 0.5 ns after the edge that launches them and pass 2 kohm, the drive of a
 * standard cell, as the sequencer's would.
-vacq acqs 0 pwl(0 {dvdd} 1200.5n {dvdd} 1201n 0)
-vcaz cazs 0 pwl(0 0 1200.5n 0 1201n {dvdd})
-vshare shares 0 pwl(0 0 1250.5n 0 1251n {dvdd})
-vsub subs 0 pwl(0 0 1250.5n 0 1251n {dvdd})
+vacq acqs 0 pwl(0 {dvdd} 4750.5n {dvdd} 4751n 0)
+vcaz cazs 0 pwl(0 0 4700.5n 0 4701n {dvdd} 4800.5n {dvdd} 4801n 0)
+vshare shares 0 pwl(0 0 4750.5n 0 4751n {dvdd})
+vsub subs 0 pwl(0 0 4750.5n 0 4751n {dvdd})
 vdadd dadds 0 0
 vpd pd 0 0
 racq acqs acq 2k
@@ -54,7 +55,7 @@ rservo servofast servo 1meg
 cservo servo 0 1n
 cotaout otaout 0 1.4p
 
-.tran 0.2n 1.8u uic
+.tran 1n 5.3u uic
 
 .control
 save v(xdut.out) v(xdut.xcore.vg) v(xdut.phi1) v(avdd) v(otaout) v(servo) v(vcmg) v(vset)
@@ -66,18 +67,18 @@ set vgworst = 10
 foreach vinv 1.97 0.03
   alterparam vinv = $vinv
   reset
-  tran 0.2n 1.8u uic
+  tran 1n 5.3u uic
   meas tran supply find v(avdd) at=1u
   let half = supply/2
-  meas tran tphi when v(xdut.phi1)=$&half rise=1 td=1.29u
+  meas tran tphi when v(xdut.phi1)=$&half rise=1 td=4.79u
   let tsettle = tphi + 50e-9
   let tfinal = tphi + 450e-9
   meas tran outend find v(xdut.out) at=$&tsettle
   meas tran outfinal find v(xdut.out) at=$&tfinal
-  meas tran outaz find v(xdut.out) at=1.29u
-  meas tran outmax max v(xdut.out) from=1.29u to=1.8u
-  meas tran outmin min v(xdut.out) from=1.29u to=1.8u
-  meas tran vgmin min v(xdut.xcore.vg) from=1.29u to=1.8u
+  meas tran outaz find v(xdut.out) at=4.79u
+  meas tran outmax max v(xdut.out) from=4.79u to=5.3u
+  meas tran outmin min v(xdut.out) from=4.79u to=5.3u
+  meas tran vgmin min v(xdut.xcore.vg) from=4.79u to=5.3u
   let err = abs(outend - outfinal)/(2.0/512)
   let step = outfinal - outaz
   echo "err_lsb_$vinv = $&err"

@@ -7,7 +7,7 @@ module guillo_seq (
   input  logic       start,
   input  logic       pd,
   input  logic       decision,
-  output logic       acq,      // acquisition and auto-zero, launched on the rising edge
+  output logic       acq,      // acquisition and auto-zero, falling edge
   output logic       caz,      // comparator threshold storage in cycle 22, rising edge
   output logic       share,    // divider share in cycles 23, 25 .. 37, falling edge
   output logic       sub,      // subtract in the share, falling edge
@@ -72,11 +72,9 @@ module guillo_seq (
   // They hold for the cycle that the edge starts, so they are decoded from the next count.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      acq  <= 1'b1;
       caz  <= 1'b0;
       dadd <= 1'b0;
     end else begin
-      acq  <= !(next_busy && next_cycle >= RELEASE_CYCLE);
       caz  <= next_busy && next_cycle == RELEASE_CYCLE;
       dadd <= next_busy && next_cycle >= 6'd25 && next_cycle <= 6'd37 && next_cycle[0] && !held;
     end
@@ -84,11 +82,15 @@ module guillo_seq (
   // DECISION AND FALLING-EDGE CONTROLS
   // The falling edge of cycle 22 sets the first step to subtract. The falling edges of cycles
   // 24, 26 .. 38 take bits 1 to 8, and both the next step and the DOUT bit come from held.
+  // acq is launched here too, since its latch is transparent in phi2: a rising-edge launch
+  // would race the latch closing as phi2 ends.
   always_ff @(negedge clk or negedge reset_n)
     if (!reset_n) begin
       held  <= 1'b0;
       share <= 1'b0;
+      acq   <= 1'b1;
     end else begin
+      acq <= !(busy && cycle >= RELEASE_CYCLE && cycle != LAST_CYCLE);
       if (busy && cycle == RELEASE_CYCLE)
         held <= 1'b1;
       else if (busy && cycle >= 6'd24 && cycle <= 6'd38 && !cycle[0])
