@@ -19,8 +19,8 @@ XLDADD dvdd avdd vss dadd_r dadd_h sg13g2_LevelUp
 XIEN pd_a en avdd vss guillo_inv
 
 * RETIMING LATCHES
-* acq and caz are both launched on the rising edge: acq then releases the core when phi2 opens its
-* latch, and caz holds the comparator's storage to the end of that phi2.
+* acq is launched on CLK's falling edge and passes as phi2 opens its latch, which then releases the
+* core; caz is launched on the rising edge and holds the comparator's storage to the end of that phi2.
 XQACQ acq_h phi2 acq avdd vss guillo_latch
 XQCAZ caz_h phi1 caz avdd vss guillo_latch
 XQSHARE share_h phi2 share avdd vss guillo_latch

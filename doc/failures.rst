@@ -1,0 +1,67 @@
+Design failures
+===============
+
+Each entry gives what failed and where, the cause, the fix and the run that showed the fix.
+All runs are schematic simulations with `signoff sim` unless an entry says otherwise.
+
+Clock generator
+---------------
+
+Strobe delay too short, then too late at ss_hot
+   The first strobe came too soon after phi1e for the preamplifiers to recover from an add
+   step. A longer gate-delay chain then put it 44 ns after CLK at ss_hot, which leaves the
+   latch too little of phi1. The delay is now a poly resistor charging gate oxide into a
+   detector with positive feedback. The resistor falls where the oxide thins, so the RC spreads
+   less over corners than a gate delay, and the strobe came 29.6 ns after CLK at ss_hot.
+
+Supply current above its share of the power budget
+   The clock generator first drew 47 uA at tt. The strobe detector now pulls its ramp to AVDD
+   once it trips, so it draws no current for the rest of the phase, and the block drew 37 uA.
+
+Bias
+----
+
+VCM pulled by the power-down switch
+   The switch at the foot of the VCM divider carried the divider's current and moved VCM off
+   0.75 VREF. It is now 20/0.6 um.
+
+nbias copies spread over corners
+   A plain mirror from IBIAS gave copies whose current moved with their drain voltage. A
+   cascode string from AVDD now sets each copy's drain to the input diode's Vds.
+
+Comparator
+----------
+
+Preamplifier gain
+   The first cut reached a gain of about 45 against the plan's 40. Cascodes of the input
+   pairs' size were added to both preamplifier stages.
+
+Noise bench read a latch left in reset
+   The first .noise after a transient read the operating point of a reset latch. The bench
+   now saves every node and computes its own operating point before .noise.
+
+Divider and accumulator
+-----------------------
+
+Weight error of each bit from C2's S-plate switch
+   With no dummy on the VG switch, the charge of that switch arrived on VG with C2.T floating
+   and moved every weight by about 1 mV. A full-size dummy on VG was added. The divider bench
+   still shows up to 1.0 mV at bit 1, which is above the 0.15 mV budget and stays listed.
+
+Simulation
+----------
+
+XSPICE sets trtol to 1
+   With the sequencer's bridges in the circuit ngspice drops the truncation-error tolerance
+   to 1, and the whole conversion took several times longer. The configuration sets
+   xtrtol to 7, the usual value.
+
+Standard-cell load connected with the wrong port order
+   sg13g2_buf_1 has the ports X A VDD VSS. The first benches connected it as A X, which
+   loaded the comparator's decision with an output. The comparator, startup and settle
+   benches were corrected.
+
+OTA gain sweep read unpowered
+   The settle bench's DC sweep of the OTA's gain against output level shared the benches'
+   ramped supplies, which read 0 V in a DC analysis. The sweep now has its own steady
+   supplies, and its servo passes a slow RC, so the servo stays quiet in the transients.
