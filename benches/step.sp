@@ -3,9 +3,13 @@
 .param vinv=1.97
 
 * SUPPLIES AND SOURCES
-vavdd avdd 0 pwl(0 0 50n {vdd})
-vdvdd dvdd 0 pwl(0 0 50n {dvdd})
-vrefsrc vrefs 0 pwl(0 0 50n 2.0)
+* The gain table below runs with powered = 1, since with every switch off the capacitor nodes
+* float and its operating points turned singular at the slow corners. The transients run with
+* powered = 0, so that the DC values agree with the ramps at time zero.
+.param powered=0
+vavdd avdd 0 dc {vdd*powered} pwl(0 0 50n {vdd})
+vdvdd dvdd 0 dc {dvdd*powered} pwl(0 0 50n {dvdd})
+vrefsrc vrefs 0 dc {2.0*powered} pwl(0 0 50n 2.0)
 rref vrefs vref 50
 vinsrc vins 0 {vinv}
 rin vins vin 10k
@@ -39,33 +43,61 @@ xload loadout decision dvdd 0 sg13g2_buf_1
 cdec decision 0 5f
 
 * OTA GAIN AGAINST OUTPUT LEVEL
-* A servo holds the output of a second OTA at vset, so the slope of vset against the input
-* difference is the open-loop gain into the accumulator's load.
-* It has its own steady supplies, since the ramps above read as 0 V in a DC sweep, and its
-* servo passes a slow RC, so that in the transients it only holds that OTA off to one side.
+* A servo sets the output of a second OTA to vset, and a 1 V AC probe in series with its input
+* reads the open-loop gain into the accumulator's load at 10 Hz. The servo passes 1e12 ohm into
+* 10 uF, which leaves its loop gain at 10 Hz near 1e-7 of the OTA's gain. A DC sweep of the
+* input difference read only noise at the slow corners, where the gain is high and the
+* difference is microvolts.
+* The OTA has its own steady supplies, and in the transients its servo only holds it off to
+* one side.
 vavddg avddg 0 {vdd}
 vrefg vrefg 0 2.0
-xota vcmg servo otaout nbiasg pbiasg avddg avddg 0 guillo_ota
+xota vcmg probe otaout nbiasg pbiasg avddg avddg 0 guillo_ota
 xbiasg ibiasg vrefg 0 nbiasg pbiasg vcmg avddg 0 guillo_bias
 ibiasg 0 ibiasg 10u
 vsweep sweep 0 0
 bset vset 0 v = 0.3 + v(sweep)*({vdd} - 0.6)
-eservo servofast vcmg otaout vset 1000
-rservo servofast servo 1meg
-cservo servo 0 1n
+eservo servofast vcmg otaout vset 10
+rservo servofast servo 1e12
+cservo servo 0 10u
+vprobe probe servo dc 0 ac 1
 cotaout otaout 0 1.4p
 
 .tran 1n 5.3u uic
 
 .control
-save v(xdut.out) v(xdut.xcore.vg) v(xdut.phi1) v(avdd) v(otaout) v(servo) v(vcmg) v(vset)
-dc vsweep 0 1 0.004
-let gain_db = db(abs(deriv(v(otaout))/deriv(v(servo) - v(vcmg))))
-* Each transient opens a new plot, so the worst cases are kept in shell variables.
+save v(xdut.out) v(xdut.xcore.vg) v(xdut.phi1) v(avdd) v(otaout)
+
+* GAIN TABLE
+* 49 output levels from 0.3 V to 0.3 V below AVDD
+alterparam powered = 1
+reset
+setplot const
+let outs = vector(49)
+let gains = vector(49)
+let k = 0
+while k lt 49
+  let position = k/48
+  alter vsweep dc = $&position
+  op
+  let const.outs[k] = v(otaout)
+  ac lin 1 10 10
+  let const.gains[k] = db(mag(v(otaout)))
+  let k = k + 1
+end
+
+* Each transient opens a new plot, so the worst cases are kept in shell variables and the levels
+* for the swing margin in vectors of the constant plot.
+setplot const
+let azs = vector(2)
+let highs = vector(2)
+let lows = vector(2)
+let index = 0
 set worst = 0
 set vgworst = 10
 foreach vinv 1.97 0.03
   alterparam vinv = $vinv
+  alterparam powered = 0
   reset
   tran 1n 5.3u uic
   meas tran supply find v(avdd) at=1u
@@ -81,6 +113,10 @@ foreach vinv 1.97 0.03
   meas tran vgmin min v(xdut.xcore.vg) from=4.79u to=5.3u
   let err = abs(outend - outfinal)/(2.0/512)
   let step = outfinal - outaz
+  let const.azs[index] = outaz
+  let const.highs[index] = outmax
+  let const.lows[index] = outmin
+  let index = index + 1
   echo "err_lsb_$vinv = $&err"
   echo "step_v_$vinv = $&step"
   if err gt $worst
@@ -94,21 +130,51 @@ echo "err_lsb = $worst"
 echo "vg_min_v = $vgworst"
 
 * SWING MARGIN against the gain at OUT_az, over both runs
-setplot dc1
-let level = tran1.outaz
-meas dc gaz find gain_db when v(otaout)=$&level
+* The edges are where the gain has fallen 6 dB below its value at OUT_az, interpolated
+* linearly between levels.
+setplot const
+let level = azs[0]
+let gaz = -1e9
+let k = 0
+while k lt 48
+  let next = k + 1
+  if (outs[k] le level) and (outs[next] gt level)
+    let gaz = gains[k] + (gains[next] - gains[k])*(level - outs[k])/(outs[next] - outs[k])
+  end
+  let k = k + 1
+end
+if gaz lt -1e8
+  echo "swing: OUT_az lies outside the gain table"
+  quit 1
+end
 let edge = gaz - 6
-meas dc lowedge find v(vset) when gain_db=$&edge cross=1
-meas dc highedge find v(vset) when gain_db=$&edge cross=last
-let margin = 1e3*(highedge - tran1.outmax)
-if 1e3*(highedge - tran2.outmax) lt margin
-  let margin = 1e3*(highedge - tran2.outmax)
+let lowedge = outs[0]
+let highedge = outs[48]
+let k = 0
+while k lt 48
+  let next = k + 1
+  let below = gains[k] - edge
+  let above = gains[next] - edge
+  if (below lt 0) and (above ge 0)
+    let lowedge = outs[k] + (outs[next] - outs[k])*below/(below - above)
+  end
+  if (below ge 0) and (above lt 0)
+    let highedge = outs[k] + (outs[next] - outs[k])*below/(below - above)
+  end
+  let k = k + 1
 end
-if 1e3*(tran1.outmin - lowedge) lt margin
-  let margin = 1e3*(tran1.outmin - lowedge)
+if (lowedge eq outs[0]) or (highedge eq outs[48])
+  echo "swing: the gain stays within 6 dB to an end of the table, which is taken as the edge"
 end
-if 1e3*(tran2.outmin - lowedge) lt margin
-  let margin = 1e3*(tran2.outmin - lowedge)
+let margin = 1e3*(highedge - highs[0])
+if 1e3*(highedge - highs[1]) lt margin
+  let margin = 1e3*(highedge - highs[1])
+end
+if 1e3*(lows[0] - lowedge) lt margin
+  let margin = 1e3*(lows[0] - lowedge)
+end
+if 1e3*(lows[1] - lowedge) lt margin
+  let margin = 1e3*(lows[1] - lowedge)
 end
 echo "gain_az_db = $&gaz"
 echo "edge_low_v = $&lowedge"

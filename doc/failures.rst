@@ -43,18 +43,59 @@ Noise bench read a latch left in reset
 Divider and accumulator
 -----------------------
 
+Offset of about 1.2 LSB from the input switch
+   The first conversion at 3.5 LSB gave code 2. Its waveforms showed that Cs.T left VIN one
+   delay after the VG release, about 50 ns before the comparator stored its threshold. VG is
+   a virtual ground once released, so the input switch's channel charge crossed Cs into Cf.
+   The stored threshold took it in and the residue did not, which moved every transition by
+   about 9.6 mV. Cs.T now tracks VIN until cmpaz falls, and the input switch opens one delay
+   after that. The charge that Cs then delivers is Cs times VIN at the store, whatever the
+   input switch injects.
+
 Weight error of each bit from C2's S-plate switch
    With no dummy on the VG switch, the charge of that switch arrived on VG with C2.T floating
    and moved every weight by about 1 mV. A full-size dummy on VG was added. The divider bench
    still shows up to 1.0 mV at bit 1, which is above the 0.15 mV budget and stays listed.
 
+Sequencer and retiming
+----------------------
+
+acq raced its retiming latch
+   acq was launched on CLK's rising edge while its AVDD latch is transparent in phi2, so the
+   change reached the latch just as phi2 closed it. acq is now launched on the falling edge
+   and passes as phi2 opens.
+
 Simulation
 ----------
 
+Timestep too small at the strobe
+   The whole conversion stopped on a timestep too small, at random, about 20 ns after a CLK
+   rise, as the strobe detector tripped. Runs with a 5 ns step limit failed within 5 to 90
+   trips. Each change to the circuit moved the failure to another trip, and only three
+   changes ran a whole conversion: an ideal resistor in place of the detector's poly resistor,
+   the strobe cut off from its loads, and the truncation-error tolerance left at 1, the value
+   that ngspice sets when XSPICE devices are present. The configuration had raised it to 7 for
+   speed, which is undone (see below). The strobe also now drives the foot of the comparator's
+   NAND3, so that no inner node of the stack floats while az_n holds the gate.
+
+Settle and swing benches swept an unpowered circuit
+   The OTA gain sweep is a DC analysis of the whole deck, in which the ramped supplies read
+   0 V. The converter's switches were then all off, the capacitor nodes floated, and the sweep
+   failed at ss_cold and read noise at ss_hot. The ramped sources now carry DC values.
+
+Settle bench released the core too early
+   The bench first drove its controls over thirteen clock periods and never lowered caz, so
+   the comparator's storage stayed closed through the first step. It now follows the
+   sequencer's 48-clock wake-up and drops caz at the end of the release cycle.
+
+KLU
+   The sparse solver took about three times longer than KLU on the whole circuit. The
+   configuration selects KLU. The noise bench sets the sparse solver itself.
+
 XSPICE sets trtol to 1
    With the sequencer's bridges in the circuit ngspice drops the truncation-error tolerance
-   to 1, and the whole conversion took several times longer. The configuration sets
-   xtrtol to 7, the usual value.
+   to 1, and the whole conversion took several times longer. The configuration first set
+   xtrtol to 7, the usual value, and the strobe failures above followed. It is back at 1.
 
 Standard-cell load connected with the wrong port order
    sg13g2_buf_1 has the ports X A VDD VSS. The first benches connected it as A X, which

@@ -1,6 +1,9 @@
-* The release at the end of acquisition runs in order: auto-zero switch, VG switch (the sampling
-* instant), then the T-plate switches (acqt, also to the divider). Each step waits one delay cell.
-* S plates face VG. Junction areas follow the kit's default formula (as = 0).
+* The release at the end of acquisition runs in order: auto-zero switch, VG switch, then the
+* divider's T-plate switches (acqt). Each step waits one delay cell. Cs.T keeps tracking VIN until
+* the comparator has stored its threshold (cmpaz falling), because VG is a virtual ground after the
+* release and any charge that crosses Cs before the store would shift the threshold and not the
+* residue. The sampling instant is therefore the end of the store. S plates face VG. Junction areas
+* follow the kit's default formula (as = 0).
 
 .include guillo_gates.sp
 
@@ -44,8 +47,11 @@ XMAZP1 inn az_n inn avdd sg13_hv_pmos w=4u l=0.5u
 XMVG vg vg_on vss vss sg13_hv_nmos w=2u l=0.6u $ holds VG while Cs.T tracks VIN; its pedestal is stored
 
 * INPUT SAMPLING
-XMSN vin acqt cst vss sg13_hv_nmos w=2u l=0.6u $ 10 kohm source dominates, 10 ns tracking
-XMSP vin acqt_b cst avdd sg13_hv_pmos w=4u l=0.5u
+XDTR cmpaz track_x avdd vss guillo_delay
+XITR1 track_x track_b avdd vss guillo_inv
+XITR2 track_b track avdd vss guillo_inv
+XMSN vin track cst vss sg13_hv_nmos w=2u l=0.6u $ 10 kohm source dominates, 10 ns tracking
+XMSP vin track_b cst avdd sg13_hv_pmos w=4u l=0.5u
 
 * TRANSFER, Cs.T to VSS from cycle 23
 XNXF acq caz xfer_early avdd vss guillo_nor2
@@ -69,4 +75,7 @@ XCW8 xfer_off vss cparasitic c=1f
 XCW9 xfer vss cparasitic c=1f
 XCW10 cazp_b vss cparasitic c=1f
 XCW11 cmpaz vss cparasitic c=5f
+XCW12 track_x vss cparasitic c=1f
+XCW13 track_b vss cparasitic c=1f
+XCW14 track vss cparasitic c=1f
 .ends guillo_acc
