@@ -43,7 +43,8 @@ the run that covers each case, or says plainly that the part is not built yet.
      - Coz = 2 pF, a half-size dummy on the OTA's inverting input, and the comparator stores
        its threshold after VG is released (caz in cycle 22, after acq).
      - offset row; pm row in auto-zero, met at all corners. The model's printed v_e is not
-       built yet.
+       built yet. Cs.T now also tracks VIN until the comparator has stored, since the input
+       switch's charge crossed the released VG into the threshold (see Design failures).
    * - R4
      - medium
      - The noise budget put no gain on the noise that Coz freezes, which reaches bit 8 eleven
@@ -92,7 +93,8 @@ the run that covers each case, or says plainly that the part is not built yet.
      - The combined first step with 0.5 ns edges pulled VG to -0.36 V, turning on the off
        switches on VG near full scale at ff_hot.
      - Edges of at least 5 ns on the first step's T-plate drivers.
-     - settle bench prints VG's minimum; conv5 at 252.5 LSB.
+     - settle bench prints VG's minimum. It is -0.40 V at ss_hot and -0.62 V at ss_cold, below
+       the -0.2 V aimed at, so the case is still open and listed in signoff/pending.
    * - S1
      - high
      - The divider pair read at its T plates hides the charge of C2's S-plate switches, which

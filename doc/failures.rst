@@ -52,10 +52,19 @@ Offset of about 1.2 LSB from the input switch
    after that. The charge that Cs then delivers is Cs times VIN at the store, whatever the
    input switch injects.
 
-Weight error of each bit from C2's S-plate switch
-   With no dummy on the VG switch, the charge of that switch arrived on VG with C2.T floating
-   and moved every weight by about 1 mV. A full-size dummy on VG was added. The divider bench
-   still shows up to 1.0 mV at bit 1, which is above the 0.15 mV budget and stays listed.
+Weight error of each bit, not yet within budget
+   The divider bench shows up to 1.02 mV (subtract) and 0.89 mV (add) at tt against the
+   0.15 mV budget, and the whole conversion shows each add about 0.4 mV too large at OUT. A
+   charge count per switching edge at tt found that C2's two S-plate switches nearly cancel
+   (about 6 fC each, one onto VG and one off it). The error comes from the charge that the
+   C2.T switch leaves on t2, because its dummy turns on before the switch opens (about
+   -0.87 mV), from an uneven split of the share switch's charge, and at ss_hot from a share
+   and a dump that do not settle within their phases. A revision with a late C2.T dummy, an
+   always-on copy of C2's S-plate switch on C1.S and wider S-plate and share switches reached
+   0.057 mV and 0.070 mV at tt but up to 0.44 mV at ss_hot in three attempts. It is not in
+   this landing, since it came after the last whole run. The bench itself also needs a fix.
+   It compares C2 with a nominal Cu that leaves out the MIM capacitor's temperature
+   coefficient, which reads as 0.2 mV to 0.37 mV of weight error at 125 C and -40 C.
 
 Sequencer and retiming
 ----------------------

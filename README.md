@@ -55,7 +55,17 @@ every row of the specification at its corners. Only a last line of SIGNOFF PASS 
 SIGNOFF OPEN means that every failure is on the list in signoff/pending, which `make test`
 prints.
 
-SIMULATION_TIME
+## Simulation time
+
+One conversion of the whole circuit takes about 600 s of CPU time on one core, against the 60 s
+that we aim for. We measured it with `signoff sim` of benches/conv.sp at tt (schematic, VIN =
+3.5 LSB): the deck simulates 9.2 us, the 48-clock wake-up and one conversion, and took 23 min
+on one core while seven other simulations shared the machine. The time goes into about 12,000
+time points per microsecond. ngspice lowers the truncation-error tolerance to 1 whenever XSPICE
+devices (the sequencer's bridges) are present, and we keep that value, because at 7 the
+transient stopped at random on a timestep too small as the strobe detector tripped. The gap is
+listed in signoff/pending. A whole `make test` takes well over an hour on 8 cores for the same
+reason, most of it in conv5 at five corners and the ten offset samples.
 
 ## Files
 
