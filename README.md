@@ -40,7 +40,29 @@ the sequencer waits 48 clocks for the bias and the OTA before it accepts START.
 
 ## Results
 
-RESULTS_TABLE
+We ran `make test` on a clean clone on 2026-12-25 (`signoff run signoff/guillo.toml`, schematic
+netlists, every corner of the locked file). Every figure below is from that run and from the
+schematic; no layout exists yet. That run ended SIGNOFF FAIL, because code_error and startup were
+not yet on signoff/pending and the Python tests did not load (a missing package marker). Both are
+put right in the files since, but the whole run has not been repeated after them.
+
+| row | limit | figure | corner | source | status |
+|---|---|---|---|---|---|
+| convert_tt | at most 1 LSB | 1 LSB | tt | schematic | met |
+| code_error | at most 1 LSB | 5 LSB (0 to 5 over the corners) | ff_cold | schematic | missed |
+| conversion_clocks | 40 clocks | 40 clocks | all five | schematic | met |
+| power | at most 3 mW | 1.36 mW | tt | schematic | met |
+| first_transition | -1 to 1 LSB, 10 samples | -0.97 LSB (-0.97 to -0.72) | tt | schematic | met |
+| noise | at most 0.2 LSB rms | 0.158 LSB rms (estimate) | ff_hot | schematic | met |
+| settle | at most 0.1 LSB | 0.378 LSB | ss_hot | schematic | missed |
+| residue_swing | at least 0 mV | 130 mV | ss_cold | schematic | met |
+| ota_pm | at least 60 deg | 61.6 deg (61.6 to 66.1) | ff_cold | schematic | met |
+| startup | at most 4 us | 2.30 us at ss_cold, 2.03 us at ff_hot | three corners gave no value | schematic | not measured |
+| dnl, missing_codes, sndr, model_agreement |  |  |  |  | model not built |
+| logic_bench, logic_reset, flow_* |  |  |  |  | not built |
+
+The divider bench, our own rows, gives a worst bit weight error of 1.49 mV (subtract, ss_hot)
+and 1.27 mV (add, ff_hot) against a budget of 0.15 mV.
 
 ## Use
 
@@ -64,8 +86,8 @@ on one core while seven other simulations shared the machine. The time goes into
 time points per microsecond. ngspice lowers the truncation-error tolerance to 1 whenever XSPICE
 devices (the sequencer's bridges) are present, and we keep that value, because at 7 the
 transient stopped at random on a timestep too small as the strobe detector tripped. The gap is
-listed in signoff/pending. A whole `make test` takes well over an hour on 8 cores for the same
-reason, most of it in conv5 at five corners and the ten offset samples.
+listed in signoff/pending. A whole `make test` took 97 minutes on 8 cores for the same reason, most of
+it in conv5 at five corners (up to 70 minutes each) and the ten offset samples.
 
 ## Files
 
