@@ -130,8 +130,8 @@ echo "err_lsb = $worst"
 echo "vg_min_v = $vgworst"
 
 * SWING MARGIN against the gain at OUT_az, over both runs
-* The edges are where the gain has fallen 6 dB below its value at OUT_az, interpolated
-* linearly between levels.
+* The edges are the nearest levels below and above OUT_az where the gain has fallen 6 dB below
+* its value there, interpolated linearly between levels.
 setplot const
 let level = azs[0]
 let gaz = -1e9
@@ -155,11 +155,12 @@ while k lt 48
   let next = k + 1
   let below = gains[k] - edge
   let above = gains[next] - edge
-  if (below lt 0) and (above ge 0)
-    let lowedge = outs[k] + (outs[next] - outs[k])*below/(below - above)
+  let crossing = outs[k] + (outs[next] - outs[k])*below/(below - above + 1e-30)
+  if (below lt 0) and (above ge 0) and (outs[k] lt level)
+    let lowedge = crossing
   end
-  if (below ge 0) and (above lt 0)
-    let highedge = outs[k] + (outs[next] - outs[k])*below/(below - above)
+  if (below ge 0) and (above lt 0) and (outs[next] gt level) and (highedge eq outs[48])
+    let highedge = crossing
   end
   let k = k + 1
 end
