@@ -40,11 +40,12 @@ the sequencer waits 48 clocks for the bias and the OTA before it accepts START.
 
 ## Results
 
-We ran `make test` on a clean clone on 2026-12-25 (`signoff run signoff/guillo.toml`, schematic
-netlists, every corner of the locked file). Every figure below is from that run and from the
+We ran `make test` on a clean clone of commit c0216cf on 2026-12-25 (`signoff run
+signoff/guillo.toml`, schematic netlists, every corner of the locked file). Every figure below is from that run and from the
 schematic; no layout exists yet. That run ended SIGNOFF FAIL, because code_error and startup were
 not yet on signoff/pending and the Python tests did not load (a missing package marker). Both are
-put right in the files since, but the whole run has not been repeated after them.
+put right in the files since, but no later whole run has finished. The swing bench's edge search
+was also tightened after that run (the nearest 6 dB points on each side of OUT_az).
 
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
