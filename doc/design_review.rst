@@ -169,6 +169,8 @@ the run that covers each case, or says plainly that the part is not built yet.
      - divider bench, met at all five corners (worst 0.130 mV, ss_cold, whole run on 73c97d6).
        Over 10 mismatch samples at tt the subtract weights reach 0.183 mV (sample 10) and the
        add weights 0.071 mV, so weight_error_subtract_mismatch is listed in signoff/pending.
+       With the plate and C2.S switches at the shortest L they reach 0.105 mV and 0.057 mV
+       (divider bench on 401ef13, design failures note).
    * - V5
      - medium
      - The start-up bench crawled through power-down and found no crossing at ff_cold.

@@ -142,6 +142,71 @@ Common weight offset after the interlocks
    plates' parasitics make the real share's ratio error smaller, so a large capacitor mismatch
    reads as a weight error, mostly on bit 1.
 
+Weight error over mismatch and at ss_bcs_cold
+   On 18add26 the divider bench gave 0.183 mV on bit 1 of a subtract in the tenth mismatch sample
+   at tt, and 0.164 mV, again bit 1 of a subtract but low, at the ss_bcs_cold crossing (build/divm
+   runs mc0 and x0 of `signoff sim`). In that sample bits 6 to 8 of the subtract lay 0.061 mV to
+   0.064 mV above their nominal weights, so most of the excess was a constant charge on every bit
+   rather than an effect of the share.
+
+   We isolated it in copies of the sample's deck, in which `alter` set the threshold shift,
+   mobility factor, W and L of chosen devices in the subtracting divider back to their drawn
+   values. Every other draw stays as it was, since the draws are made when the deck is read.
+
+   - The share switch and its two dummies at their drawn values lowered bit 1 by 0.024 mV and
+     bit 4 by 0.005 mV, and left bits 6 to 8 unchanged.
+   - The C2.T switch and its dummy lowered bit 1 by 0.016 mV and bit 8 not at all.
+   - The two C2.S switches and the VG dummy lowered every weight by 0.044 mV to 0.046 mV.
+   - The two slow-off inverters and the two sense inverters lowered every weight by 0.020 mV.
+
+   The cause is the balance of the charge that the two C2.S switches leave on C2.S, described in
+   the entry above. In that sample the VG switch's threshold lies 7.9 mV above the VSS switch's
+   and its mobility 0.9 % below, and the mismatch of the slow-off and sense inverters changes
+   how the two gates fall. The share switch against its dummies gives only about a fifth of
+   bit 1's excess. At a given W/L a shorter channel holds less charge and leaves less of it
+   behind, so less of the mismatch shows. The C2.S switches, the VG dummy and the on copies on
+   C1.S are therefore 2.25/0.45 um in place of 3/0.6 um, and the slow-off NMOS is 1.2/4 um in
+   place of 0.6/2 um. The C2.S switches at 2.25/0.45 um alone brought bit 8 of that sample from
+   0.064 mV to 0.048 mV, and all the changes below to 0.043 mV.
+
+   The crossing had another cause. With the gate capacitors on the plates taken out, bit 1 landed
+   0.116 mV low at tt and 0.398 mV low at ss_bcs_cold, while bit 2's own error, less the half of
+   bit 1's error that C1 carries over, was about 0.1 mV low at both. So only the share from 2 V to
+   1 V depends on the corner. At 3.0 V, slow and cold, the on NMOS dummies on t1 with their
+   gates at AVDD lose their channel as t1 nears VREF, and t2 never goes that high. The share
+   switch, the C2.T switch, their dummies and the copies on t1 therefore keep their W/L at the
+   shortest L of 0.45 um, which brought the spread of bit 1 between tt and ss_bcs_cold from
+   0.24 mV to 0.10 mV, with bit 1 then 0.23 mV high at tt. The gate capacitors are now
+   0.3/0.45 um and the VREF switch's PMOS dummies 0.2 um wide, against 0.35/0.6 um and
+   0.35 um. These steps ran as copies of the tt and ss_bcs_cold decks with the device lines
+   edited.
+
+   The smaller PMOS dummies leave more of the PMOS switch's charge on C1 at the end of
+   acquisition. vzero reads 2.000669 V against 2.000277 V at tt, a reference gain of 0.02 %.
+   The bench takes its ideal weights from vzero, so this does not enter the weight rows.
+
+   On 401ef13 the divider bench gives the following (build/divm runs of `signoff sim`).
+
+   - Over 10 mismatch samples at tt the worst subtract weight is 0.105 mV (bit 1, sample 10) and
+     the worst add weight 0.057 mV (sample 1), against 0.183 mV and 0.071 mV before (run mc1).
+   - Without mismatch the worst subtract weights are 0.037 mV at tt, 0.070 mV at ss_hot, 0.069 mV
+     at ss_cold, 0.118 mV at ff_hot and 0.034 mV at ff_cold, and the worst add weights 0.031 mV,
+     0.072 mV, 0.067 mV, 0.061 mV and 0.022 mV (run c5). Before, they were at most 0.130 mV and
+     0.107 mV, both at ss_cold.
+   - At ss_bcs_cold the worst subtract weight is 0.086 mV and the worst add weight 0.084 mV, both
+     on bit 2 (run x1).
+   - At the other crossings the worst subtract and add weights are 0.077 mV and 0.060 mV at
+     ff_hot_3v0, 0.116 mV and 0.049 mV at ff_wcs_hot (run x2), 0.088 mV and 0.087 mV at
+     ss_bcs_hot and 0.035 mV and 0.017 mV at ff_wcs_cold (run x3). doc/crossings.rst still shows
+     the crossings run on 6fa0bb9 until `make crossings` runs again.
+
+   Bit 1 of a subtract at ff_hot moved from 0.029 mV to -0.118 mV and is now the worst nominal
+   figure, with ff_wcs_hot close behind at -0.116 mV. We have not isolated which of the changes
+   moved it most.
+
+   `make layout` and the drc and lvs groups of signoff/guillo_core.toml pass with the new sizes.
+   The wire loads in the divider's schematic are still the old extraction's.
+
 OTA sinks smaller than its tail
    The folding sinks carried 135 uA each against a 160 uA tail. In a large step the whole tail
    went to one side, that side's cascode cut off and its fold node charged by about 0.7 V in
@@ -225,19 +290,48 @@ Codes high with the extracted core in the whole circuit
    6fa0bb9, stopped once conv5 had run at four corners), conv5 read 4, 66, 131, 195 and 255 for
    codes 3, 64, 128, 191 and 252 at tt, and up to 5 codes high at ss_hot and ff_hot. The
    near-full-scale bench (convtop at ff_cold and ff_hot on 6fa0bb9) read 241 and 242 for code
-   236 and 255 for code 251. The offset bench's first mismatch sample at tt read code 2 at an
-   input of 1 LSB, so it gave no first transition, and the fourth gave -0.59 LSB. The error
-   grows with the code, about 2 % of the code plus one or two codes. The core's own step
-   bench shows part of it: on the extracted core the first step lands 9 mV high at OUT at both
-   inputs, against 0.9 mV on the schematic (core_step at ss_hot, on 00f8f80 for the extracted core
-   and on 3ea63d5 for the schematic). The extraction
-   couples VG to Cs's T plate (15 fF, in parallel with Cs), to C2.S and to the drivers of the
-   VG switch and its dummy (about 1 fF each), and each coupled edge puts charge on VG that no
-   dummy takes back. The cause of the gain part is not isolated.
+   236 and 255 for code 251.
 
-   The whole circuit therefore still simulates the core's schematic, whose divider and OTA
-   carry the wire loads from the extraction, and signoff/pending records the extracted core in
-   the whole circuit as open.
+   We ran single conversions (benches/conv.sp at 0.5 V and 1.0 V, tt and ss_hot) on the core's
+   schematic and on the extraction with OUT, VG, t1, t2 and Cs.T saved, and compared the charge
+   of every step and the final residue. Each error came from a coupling that the schematic does
+   not carry:
+
+   - Cs.T's lead from the capacitor array ran down between two VG lanes, those of its own S plate
+     and of Coz, so 14.6 fF of wire lay in parallel with Cs against 7.8 fF beside C2. The input
+     read 0.7 % large. Cs now leads out nearest its plate, as C1 and C2 do (8.8 fF against
+     8.0 fF).
+   - The risers of the share switch's gates and of the C2.T switch's gates ran beside the risers
+     of t1 and t2 for 15 um to 20 um, and unequally for a switch and its dummies. Each share left
+     t1 1 mV to 2 mV high and each reset of C2.T left t2 2 mV high, where the schematic leaves
+     0.2 mV. The riser of every charge node now keeps a free column on each side with a
+     grounded riser in it, each Metal2 bar of a device stops at its own column, and the share
+     and C2.T switches are drawn as two fingers around their plate, so that a plate sees the
+     same gate edges at the switch as at its dummy. These couplings fell from 0.5 fF to 1.8 fF
+     to below 0.25 fF.
+   - Once the first two were mended, ss_hot read 3 codes low. Cs.T's channel track had come to
+     lie beside the track of the VREF switch's gate (18 fF), which switches 5 ns before the
+     comparator stores its threshold, and Cs.T had not tracked VIN back by then: it stood 23 mV
+     below VIN at the store. Cs.T is now a shielded net as well.
+   - With those mended the adds read 2 mV high at OUT each. C2.S's riser had come to run beside
+     the riser of the C2.T dummy's gate (6.8 fF), which rises while C2.S still hands its charge
+     to VG. C2.S is now a shielded net too.
+
+   The grounded risers and the free columns cost settling, since they load OUT and inn as well:
+   core_step at ss_hot went from 0.075 LSB to 0.099 LSB with them on every shielded net, and is
+   0.078 LSB with them only on the charge nodes t1, t2, VG, Cs.T and C2.S (signoff sim of
+   signoff/guillo_core.toml, layout of LANDING).
+
+   What is still open, from signoff sim of conv5 and of the settle bench on the whole circuit with
+   the extraction of LANDING in place of the core's schematic (outside CI): conv5 reads
+   3, 64 or 65, 129 or 130, 193 and 254 at all five corners, so up to 2 codes high and
+   rising with the code, against 3, 64, 128, 191 and 252, and the settle bench gives 0.141 LSB at ff_cold, 0.113 LSB at tt and 0.092 LSB at
+   ss_hot (the other two corners were not run), with VG down to -0.237 V at ss_hot. Its error at
+   50 ns is a slow wander of OUT of about 0.5 mV that lasts some 400 ns and is the same at both
+   input extremes, so it does not come from the step itself, and moving the couplings of the bias
+   nets to ground did not remove it. The cause is not isolated. The whole circuit in
+   signoff/guillo.toml therefore still simulates the core's schematic, and signoff/pending keeps
+   the extracted core as open.
 
 VG below its row on the core's schematic
    The whole run on 252681d put VG's first-step minimum at -0.294 V at ss_hot on the core's
@@ -364,6 +458,75 @@ Timestep too small, Newton iterates running away in stack nodes
    in the wake-up, both with "cause unrecorded". The CLK level shifter, a kit cell, shows
    iterates of tens of volts on CLK edges that usually recover, and the comparator latch's tail
    still floats in reset. Both rows are listed in signoff/pending.
+
+Timestep too small on an idle CLK edge and across a late trip
+   The whole run on 252681d still stopped twice with "cause unrecorded", on the offset bench's
+   second sample at tt (seed 2) at 2.5 us and on conv5 at ss_cold at 11.62 us. We studied both
+   in copies of the decks that `signoff sim` wrote, with a Verilog-A probe on every circuit node
+   that prints each Newton iterate outside -1.2 V to 4.5 V. The probe adds nothing to the
+   matrix, and both stops stayed where they were.
+
+   - At 2.5 us the circuit had been idle since the falling edge, and the last step was 3.3 ns.
+     With the sequencer's XSPICE devices in the circuit ngspice does not shorten the first step
+     after a breakpoint, so the attempt from 2.5 us spanned the whole 1 ns rise of CLK. On its
+     tenth iteration the inner nodes of the CLK LevelUp reached -1.3 kV and 0.8 kV and clk_a
+     -4 kV. Through clk_a the iterate reached the clock generator's NOR pull-ups, whose inner
+     nodes are held only by leakage while the block is off, and from there the rest of the
+     block. On the 22nd iteration every node was NaN, and the twelve retries, each an eighth of
+     the step before, all started from that iterate. The rising edge at 2.4 us took the same
+     path and recovered.
+   - Even the accepted points show the LevelUp's weak spot. On every rising edge lvld sits for
+     about 0.3 ns between an NMOS that i_n has turned off and a PMOS that lvld_n has not yet
+     turned on, and the gate overlap pulls it to -0.43 V. The cell is the kit's and stays as it
+     is. With clk_a cut from the clock generator its iterates stayed within 120 V and both edges
+     recovered, so we mended the node on our side.
+   - At 11.62 us the last accepted point lay 23.5 ns after CLK rose, with trip at 4 mV after a
+     3.55 ns step. The ramp falls linearly, so it carries no truncation error, and the sink pins
+     trip at VSS until the PMOS outruns it, so nothing told the time-step control that the trip
+     was near. It tried 6.2 ns, over which the ramp falls by 0.33 V, and in that one step trip,
+     trip_b, ready, the strobe and the comparator's clock all switched. ready reached 13 V,
+     strobe_n -42 V and the latch's tail, which floats at 1.9 V in reset, -22 V, and then the
+     latch and the second preamplifier ran to tens of volts. After 100 iterations the step was
+     cut to 0.78 ns, and the retry from that iterate was NaN after 70 more.
+
+   The fixes are in the clock generator.
+
+   - Each NOR pull-up has a 0.3 um NMOS from its inner node to VSS, gated by the input that
+     turns the block off. The node now sits at VSS while the block is off, and the NMOS is off
+     while it runs. On the 2.5 us edge the LevelUp's iterates still reach kilovolts, but the
+     clock generator's nodes stay between -17 V and 6 V and the edge recovers. In a probe run
+     with the clamp and the first trial below, nine idle edges of the wake-up took that path,
+     and all recovered.
+   - trip carries 28 fF of gate oxide as well as trip_b. At ss_cold trip now rises from 0.3 V
+     to 2.7 V in 5.7 ns to 6.3 ns over 48 or more steps, against 3.4 ns to 3.8 ns before. From
+     5 us to 11.7 us of conv5 at ss_cold the probe found iterates outside the range at two
+     trips before, 1.7 kV in the latch at 8.4 us, which recovered, and the stop. With the
+     oxide it found none at any trip. In both runs the CLK edge at 7.5 us threw an inner node
+     of the divider's gate stacks to about 60 V, and it recovered.
+   - The strobe comes 2.1 ns to 2.9 ns later after phi1e. In the clkgen bench the early margin
+     is at least 6.89 ns (ff_hot) and the late margin at least 4.46 ns (ss_hot), and over the ten
+     samples at tt 7.94 ns and 6.62 ns, against 4.00 ns, 6.90 ns, 5.58 ns and 9.08 ns before.
+     The smaller of the two margins rises from 4.00 ns to 4.46 ns. The non-overlap and the
+     phase widths move by less than 1 ps.
+
+   Two trials did not hold. The oxide moved from trip_b to trip kept the margins better
+   balanced (6.31 ns and 5.18 ns) and ran conv5 at ss_cold through, but trip_b then switched
+   fast again and the probe saw iterates of up to 218 V at most trips. A keeper of about 0.5 uA
+   on the latch's tail, biased from nbias, moved the stop at ss_cold to 8.42 us.
+
+   Runs with both changes (`signoff sim` on 7cea314):
+
+   - The offset bench at tt runs through its second sample with code 0 and ft_lsb = +0.20 LSB
+     in 317 s of analysis, and the first gives +0.05 LSB in 316 s (+0.15 LSB in the whole run
+     on 252681d). Before, the second stopped at 2.5 us after 45 s.
+   - conv5 at ss_cold gives codes 3, 64, 128, 191 and 252, 40 clocks and 2.00 mW in 1,327 s
+     of analysis. Before, it stopped at 11.62 us after 405 s.
+   - conv5 at tt gives the same codes, 40 clocks and 2.26 mW in 1,298 s with 106,468 accepted
+     points, against 1,236 s and 102,272 points in the whole run on 252681d.
+
+   The LevelUp on CLK still throws its iterates to kilovolts on an idle CLK edge, and only its
+   surroundings now keep that from spreading. conv5 at the other three corners and the other
+   eight offset samples have not been run with the changes.
 
 Settle and swing benches swept an unpowered circuit
    The OTA gain sweep is a DC analysis of the whole deck, in which the ramped supplies read

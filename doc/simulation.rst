@@ -17,6 +17,10 @@ Where the time went
   from nbias into gate oxide with a plain PMOS detector (see Design failures). The later stops
   at xtrtol 7 came from Newton iterates running away in the inner nodes of gate stacks, which
   the circuit now holds (Design failures), and xtrtol 7 stays.
+- With the XSPICE devices present, ngspice does not shorten the first step after a breakpoint.
+  After an idle stretch the attempt at a CLK edge spans the whole 1 ns edge, and a Newton
+  iterate that leaves the supplies there ends as NaN, from which every retry starts. The nodes
+  that carried such a run-away are now held in the circuit (Design failures).
 - The analog clock generator ran through the 48-clock wake-up and through each conversion's
   acquisition, where nothing in the core moves. The sequencer's `run` output now enables the
   clocks only in cycles 20 to 39, and the retiming latches stay transparent meanwhile, so a

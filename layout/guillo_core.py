@@ -21,6 +21,9 @@ TRACK = 450
 BAR = 300
 BAR_PITCH = 600
 MAX_FINGER = 10_000
+# Two fingers around the plate, so that t1 and t2 see the same gate edges at a switch as at its
+# half-size dummies
+FINGERS = {"XDIV/XMSHN": 2, "XDIV/XMT2": 2, "XDIV/XMT1": 2}
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -96,8 +99,9 @@ class Stack:
         lower = [(net, -700 - BAR_PITCH * at - BAR // 2) for at, net in enumerate(self.lower)]
         return upper, lower
 
-    def draw(self, cell, x, y, flip, left, right, mirror=False):
-        """Draw at (x, y) with the bars spanning left to right; flip turns the stack downwards, mirror sideways."""
+    def draw(self, cell, x, y, flip, columns, mirror=False):
+        """Draw at (x, y) with each bar running from its contacts to its column (upper bars first);
+        flip turns the stack downwards, mirror sideways."""
         sign = -1 if flip else 1
 
         def box(layer, x0, y0, x1, y1):
@@ -134,7 +138,17 @@ class Stack:
             via_box(box, VIA1, middle, bar, 190)
 
         # BARS
-        for net, level in upper + lower:
+        # Each bar stops at its own contacts and column, so that the bars of one stack face one
+        # another only where they must.
+        reach = {}
+        for at, net in enumerate(self.diffusions):
+            reach.setdefault(net, []).append(at * self.pitch + 150)
+        for at, net in enumerate(self.gates):
+            reach.setdefault(net, []).append(at * self.pitch + 300 + self.gap + self.length // 2)
+        for (net, level), column in zip(upper + lower, columns):
+            xs = [x + (self.active_length - local if mirror else local) for local in reach[net]] + [column]
+            short = -(-max(0, 600 - (max(xs) - min(xs) + 300)) // 10) * 5  # M2.d, 0.144 um2 at least
+            left, right = min(xs) - 150 - short, max(xs) + 150 + short
             rect(cell, METAL2, left, y + sign * (level - BAR // 2), right, y + sign * (level + BAR // 2))
 
         # IMPLANT
@@ -153,7 +167,7 @@ def stacks_of(device):
     values = device["values"]
     drain, gate, source = device["nets"][:3]
     width, length = nm(values["w"]), nm(values["l"])
-    count = math.ceil(width / MAX_FINGER)
+    count = FINGERS.get(device["name"], math.ceil(width / MAX_FINGER))
     finger = round(width / count / 5) * 5
     diffusions = [source if at % 2 == 0 else drain for at in range(count + 1)]
     kind = "pmos" if "pmos" in device["model"] else "nmos"
@@ -269,6 +283,7 @@ class Row:
 
     def __init__(self, parity, avoid=()):
         self.parity, self.x, self.terminals, self.avoid = parity, 0, [], set(avoid)
+        self.shields = []  # (shielded net, x, y) of grounded risers beside a shielded riser
 
     def take(self, width):
         start = self.x
@@ -303,19 +318,46 @@ def tap_strip(cell, x0, x1, y, well):
     rect(cell, METAL1, x0 + 50, y - 130, x1 - 50, y + 130)
 
 
+def quiet_columns(columns, nets):
+    """A column for each net in turn. A charge node's riser keeps a free column on each side, also
+    towards the next slot, so that no other riser runs beside it."""
+    chosen, at = [], 0
+    for net in nets:
+        quiet = net in CHARGE_NODES
+        while at < len(columns) and (
+                (quiet and not chosen and at == 0)
+                or (chosen and (quiet or chosen[-1][1]) and abs(columns[at] - chosen[-1][0]) <= 2 * GRID)):
+            at += 1
+        if at >= len(columns) or (quiet and at == len(columns) - 1):
+            return None
+        chosen.append((columns[at], quiet))
+        at += 1
+    return [column for column, _ in chosen]
+
+
 def stack_slot(cell, row, stack, base, flip, padding=0, mirror=False):
-    count = len(stack.upper) + len(stack.lower)
+    upper, lower = stack.bars()
+    nets = [net for net, _ in upper + lower]
+    if stack.name == "XDIV/XMSHN":
+        nets = [nets[0], nets[2], nets[1]]
+    count = len(nets) + 3 * sum(net in CHARGE_NODES for net in nets)
     inner = max(stack.active_length, count * 2 * GRID)
     x0, x1, columns = row.slot(inner + 2 * MARGIN + 2 * padding, count, 450)
     offset = (x0 + x1 - stack.active_length) // 2
     offset -= offset % 5
-    upper, lower = stack.draw(cell, offset, base, flip, x0 + 150, x1 - 150, mirror)
+    picked = quiet_columns(columns[::-1] if mirror else columns, nets)
+    bars = [picked[0], picked[2], picked[1]] if stack.name == "XDIV/XMSHN" else picked
+    upper, lower = stack.draw(cell, offset, base, flip, bars, mirror)
     terminals = [*upper.items(), *lower.items()]
     if stack.name == "XDIV/XMSHN":
         terminals = [terminals[0], terminals[2], terminals[1]]
-    columns = columns[-count:][::-1] if mirror else columns[:count]
-    for (net, y), column in zip(terminals, columns):
+    for (net, y), column in zip(terminals, picked):
         row.terminals.append((net, column, y, True))
+
+    # A grounded riser on each side of a charge node's riser, in the columns kept free for it
+    for (net, y), column in zip(terminals, picked):
+        if net in CHARGE_NODES:
+            row.shields += [(net, side, y) for side in (column - 2 * GRID, column + 2 * GRID) if side in columns]
     return x0, x1, offset
 
 
@@ -370,7 +412,7 @@ def build(folder):
         top = placed[3]
         # The array's centre falls on a column of the grid, so that its lanes mirror one another.
         found = {"array": round((middle - 2 * PITCH_X - 25820 // 2 - 140) / GRID) * GRID + 140, "top": {x + step for net, x, y, _ in top.terminals if y > TIER for step in ((-2 * GRID, 0, 2 * GRID) if net in SHIELDED else (0,))},
-                 "bottom": {x + step for net, x, *_ in top.terminals if net in SHIELDED for step in (-GRID, GRID)}}
+                 "bottom": {x + step for net, x, *_ in top.terminals if net in SHIELDED for step in (-5 * GRID, -3 * GRID, -GRID, GRID, 3 * GRID, 5 * GRID)}}
         if attempt >= 2:  # the array stays put from here on, since moving it by a column can move the switches back
             found["array"] = plan["array"]
         if found == plan:
@@ -473,7 +515,7 @@ def unit_array(upper, top, kit, by_name, base, array_x):
     # LEADS of the inner units
     # The first column leads to its right and the other two to their left, so that C1 and C2 lead
     # out as mirror images, each nearest its own plate. The slots count from the plate's edge.
-    slots = {(2, 1): 0, (1, 1): 2, (1, 2): 0, (2, 2): 2, (3, 2): 4, (2, 3): 0, (3, 3): 2}
+    slots = {(2, 1): 0, (1, 1): 2, (1, 2): 2, (2, 2): 0, (3, 2): 4, (2, 3): 0, (3, 3): 2}
     for (row, column), slot in slots.items():
         cap = places[row, column]
         middle = cap.y + cap.size // 2
@@ -527,8 +569,9 @@ def strap(cell, one, other):
 
 
 # CHANNEL
-SHIELDED = ["t1", "t2", "vg", "inn", "out", "nbias", "XOTA/sinkgate", "XOTA/cascn", "XOTA/cascp", "XACC/limit_gate", "vcm"]  # each between two VSS lines; the bias nets too, which crossing gate nets kicked by up to 120 mV
+SHIELDED = ["t1", "t2", "vg", "inn", "out", "nbias", "XOTA/sinkgate", "XOTA/cascn", "XOTA/cascp", "XACC/limit_gate", "XACC/cst", "XDIV/c2s", "vcm"]  # each between two VSS lines; the bias nets too, which crossing gate nets kicked by up to 120 mV, Cs.T, which must settle to VIN before the threshold is stored, and C2.S, which hands its charge to VG
 SHIELD_PITCH = 2400
+CHARGE_NODES = ["t1", "t2", "vg", "XACC/cst", "XDIV/c2s"]  # their risers run between grounded ones too; OUT and inn stay lightly loaded
 
 
 def tracks(terminals):
@@ -567,7 +610,7 @@ def heights_of(levels, count, channel_y0):
     return heights, heights["avdd"] + 2500
 
 
-def wire(cell, terminals, spans, heights, channel_y0):
+def wire(cell, terminals, shields, spans, heights, channel_y0):
     for net, (low, high) in spans.items():
         half = 1000 if net in ("vss", "avdd") else 100
         low, high = min(low, (low + high) // 2 - 500), max(high, (low + high) // 2 + 500)
@@ -578,6 +621,10 @@ def wire(cell, terminals, spans, heights, channel_y0):
         via(cell, VIA3, x, track, 190)
         if on_metal2:
             via(cell, VIA2, x, y, 190)
+    for net, x, y in shields:
+        end = heights[net] + (SHIELD_PITCH // 2 if y < heights[net] else -SHIELD_PITCH // 2)
+        rect(cell, METAL3, x - 100, min(y, end) - 150, x + 100, max(y, end) + 150)
+        via(cell, VIA3, x, end, 190)
 
     # SHIELDS, joined to the VSS track at the left end
     left = min(low for low, _ in spans.values()) - 3000
@@ -606,7 +653,8 @@ def main():
         moved = reference.copy()
         moved.origin = (reference.origin[0], reference.origin[1] + shift / 1000)
         cell.add(moved)
-    wire(cell, bottom.terminals + lifted, spans, heights, channel_y0)
+    shields = bottom.shields + [(net, x, y + shift) for net, x, y in top.shields]
+    wire(cell, bottom.terminals + lifted, shields, spans, heights, channel_y0)
 
     # PORT LABELS
     ports = read_subcircuits()[TOP]["ports"]

@@ -10,6 +10,10 @@ XMNA out a vss vss sg13_hv_nmos w=0.6u l=0.6u $ ends a phase, as in the shared i
 XMNB out b vss vss sg13_hv_nmos w=0.6u l=0.6u
 XMPA mid a avdd avdd sg13_hv_pmos w=1.5u l=0.5u $ stacked pair of half the shared width
 XMPB out b mid avdd sg13_hv_pmos w=1.5u l=0.5u
+* While the block is off, the pull-up's inner node would float between two off PMOS, or hang
+* one threshold above VSS behind the PMOS at the output. The clamp holds it at VSS, so that a CLK
+* edge in the wake-up finds no node here that only leakage holds.
+XMCLAMP mid a vss vss sg13_hv_nmos w=0.3u l=0.6u $ smallest device, off while the block runs
 XCW_mid mid vss cparasitic c=1f
 .ends guillo_clkgen_nor2
 
@@ -85,6 +89,11 @@ XMDP trip ramp avdd avdd sg13_hv_pmos w=2u l=0.5u $ trips near 5 uA, one thresho
 XMDN trip sink_gate vss vss sg13_hv_nmos w=4u l=2u $ half an nbias unit, 5 uA of load
 XINVT trip trip_b avdd vss guillo_inv
 XMCT vss trip_b vss vss sg13_hv_nmos w=3u l=2u $ 28 fF of gate oxide, trip_b falls over about 1 ns
+* The ramp is linear and trip stays pinned at VSS until the PMOS outruns the sink, so the time-step
+* control sees nothing coming. It has stepped 6 ns across the trip, with the whole chain down to
+* the comparator's latch switching in that one step. Gate oxide on trip makes the trip itself
+* take several steps.
+XMCTRIP vss trip vss vss sg13_hv_nmos w=3u l=2u $ 28 fF of gate oxide
 XINVS trip_b ready avdd vss guillo_inv
 * ready drives the top NMOS of the gate and phi1e the foot, so the inner node sits at VSS
 * through phase 1. At the foot, ready met an inner node held only by a subthreshold NMOS, and
