@@ -320,13 +320,14 @@ Codes high with the extracted core in the whole circuit
    The grounded risers and the free columns cost settling, since they load OUT and inn as well:
    core_step at ss_hot went from 0.075 LSB to 0.099 LSB with them on every shielded net, and is
    0.078 LSB with them only on the charge nodes t1, t2, VG, Cs.T and C2.S (signoff sim of
-   signoff/guillo_core.toml, layout of LANDING).
+   signoff/guillo_core.toml, layout of 01ee2f4).
 
    What is still open, from signoff sim of conv5 and of the settle bench on the whole circuit with
-   the extraction of LANDING in place of the core's schematic (outside CI): conv5 reads
-   3, 64 or 65, 129 or 130, 193 and 254 at all five corners, so up to 2 codes high and
-   rising with the code, against 3, 64, 128, 191 and 252, and the settle bench gives 0.141 LSB at ff_cold, 0.113 LSB at tt and 0.092 LSB at
-   ss_hot (the other two corners were not run), with VG down to -0.237 V at ss_hot. Its error at
+   the extraction of 01ee2f4 in place of the core's schematic (outside CI): conv5 reads
+   3, 64 or 65, 129 or 130, 193 and 254 at all five corners, against 3, 64, 128, 191 and 252,
+   so up to 2 codes high and rising with the code. The settle bench gives 0.141 LSB at ff_cold,
+   0.113 LSB at tt and 0.092 LSB at ss_hot (the other two corners were not run), with VG down to
+   -0.237 V at ss_hot. Its error at
    50 ns is a slow wander of OUT of about 0.5 mV that lasts some 400 ns and is the same at both
    input extremes, so it does not come from the step itself, and moving the couplings of the bias
    nets to ground did not remove it. The cause is not isolated. The whole circuit in
