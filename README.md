@@ -40,45 +40,44 @@ the sequencer waits 48 clocks for the bias and the OTA before it accepts START.
 
 ## Results
 
-The figures below come from the whole sign-off run `make test` on a clean clone of 252681d
-(`CI=true HOME=$(mktemp -d) bash .ci/run`, 2026-12-25), which exited 0 in 30 minutes. The
-earlier runs on 73c97d6 and 6ce378f gave the same figures. The whole-circuit benches (conv5, offset, settle, swing, startup)
-simulate the core's schematic, whose divider and OTA carry the wire loads of the drawn core's
-extraction, and the block benches (divider, clkgen, pm, noise) their blocks' schematics.
-settle_extracted comes from the drawn core as extracted, in signoff/guillo_core.toml, which
-ended SIGNOFF PASS. With the extracted core in the whole circuit the conversions read up to 5
-codes high (design failures), so that step is still open and listed. signoff/guillo.toml ended
-SIGNOFF OPEN in that run, with every failure on signoff/pending.
+The figures below come from the whole sign-off run `make test` on a clean clone of c7fcb08
+(`CI=true HOME=$(mktemp -d) bash .ci/run`, 2026-12-26), which exited 0 in 34 minutes. The run on 1aeb94f, which
+differs only in signoff/pending, gave the same figures. The whole-circuit benches (conv5, offset,
+settle, swing, startup) simulate the core's schematic, whose divider and OTA carry wire loads from
+an extraction of the drawn core, and the block benches (divider, clkgen, pm, noise) their blocks'
+schematics. settle_extracted comes from the drawn core as extracted, in
+signoff/guillo_core.toml, which ended SIGNOFF PASS. With the extracted core in the whole circuit
+the conversions read up to 2 codes high (design failures), so that step is still open and listed.
+signoff/guillo.toml ended SIGNOFF OPEN, with every failure on signoff/pending.
 
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
 | convert_tt | at most 1 LSB | 0 LSB | tt | schematic | met |
-| code_error | at most 1 LSB | 0 LSB at tt, ss_hot and ff_hot, 1 LSB at ff_cold, no value at ss_cold | all five | schematic | open, pending |
-| conversion_clocks | 40 clocks | 40 clocks at four corners, no value at ss_cold | all five | schematic | open, pending |
+| code_error | at most 1 LSB | 0 LSB at all five corners | ss_cold to ff_hot | schematic | met |
+| conversion_clocks | 40 clocks | 40 clocks | all five | schematic | met |
 | power | at most 3 mW | 2.26 mW | tt | schematic | met |
-| first_transition | -1 LSB to 1 LSB, 10 samples | +0.08 LSB to +0.25 LSB over nine samples, no value for the second | tt | schematic | open, pending |
+| first_transition | -1 LSB to 1 LSB, 10 samples | -0.10 LSB to -0.32 LSB over eight samples; samples 3 and 8 refused by the bench's own check | tt | schematic | open, pending |
 | noise | at most 0.2 LSB rms | 0.175 LSB rms (estimate) | ff_hot | schematic | met |
-| settle | at most 0.1 LSB | 0.017 LSB | ss_hot | schematic | met |
-| residue_swing | at least 0 mV | 312 mV | ss_cold | schematic | met |
+| settle | at most 0.1 LSB | 0.010 LSB | ss_hot | schematic | met |
+| residue_swing | at least 0 mV | 311 mV | ss_cold | schematic | met |
 | ota_pm | at least 60 deg | 68.9 deg (68.9 to 71.9) | ff_cold | schematic with drawn loads | met |
 | startup | at most 4 us | 1.93 us (1.83 to 1.93) | tt | schematic | met |
-| settle_extracted | at most 0.1 LSB | 0.081 LSB | ss_hot | extracted core | met |
+| settle_extracted | at most 0.1 LSB | 0.078 LSB | ss_hot | extracted core | met |
 | dnl, missing_codes, sndr, model_agreement | | | | | model not built |
 | logic_bench, logic_reset, flow_* | | | | | not built |
 
-Where a row has no value, conv5 or the offset bench stopped on a timestep too small in ngspice
-(design failures). Our own rows in the same run, all from schematics:
+Our own rows in the same run, all from schematics:
 
 | row | limit | figure | corner |
 |---|---|---|---|
-| weight_error_subtract | at most 0.15 mV | 0.130 mV | ss_cold |
-| weight_error_add | at most 0.15 mV | 0.107 mV | ss_cold |
-| weight_error_subtract_mismatch | at most 0.15 mV, 10 samples | 0.183 mV (sample 10), pending | tt |
-| weight_error_add_mismatch | at most 0.15 mV, 10 samples | 0.071 mV | tt |
-| vg_first_step | at least -0.2 V | -0.294 V, below the row at four corners, pending | ss_hot |
-| strobe_early_margin, strobe_late_margin | at least 2 ns | early 4.00 ns (ff_hot), late 6.90 ns (ss_cold); over 10 samples at tt, 5.78 ns and 8.97 ns | |
+| weight_error_subtract | at most 0.15 mV | 0.118 mV | ff_hot |
+| weight_error_add | at most 0.15 mV | 0.072 mV | ss_hot |
+| weight_error_subtract_mismatch | at most 0.15 mV, 10 samples | 0.074 mV (sample 2) | tt |
+| weight_error_add_mismatch | at most 0.15 mV, 10 samples | 0.090 mV (sample 4) | tt |
+| vg_first_step | at least -0.2 V | -0.285 V, below the row at four corners, pending | ss_hot |
+| strobe_early_margin, strobe_late_margin | at least 2 ns | early 6.89 ns (ff_hot), late 4.46 ns (ss_hot); over 10 samples at tt, 7.94 ns and 6.62 ns | |
 
-The drawn core is 239,290 um2 (signoff's figure, same run). conv5 prints the largest
+The drawn core is 272,990 um2 (signoff's figure, same run). conv5 prints the largest
 gate-to-drain and gate-to-source voltage of the switches on VG, C2.S and Cs.T: 3.51 V at tt,
 3.21 V at ss_hot and 3.83 V at ff_hot and ff_cold. They are not yet compared with the kit's
 oxide rating (pending).
@@ -102,14 +101,13 @@ is on the list in signoff/pending, which `make test` prints.
 
 ## Simulation time
 
-A whole-circuit run costs about 48 s of CPU a simulated microsecond on the core's schematic. In
-the whole run on 252681d, conv5 (the 48-clock wake-up and five conversions, 25.2 us) took
-1,136 s (ss_hot) to 1,338 s (ff_cold) of analysis, about 195 s for one 4 us conversion against
-the 60 s aimed at, which is listed in signoff/pending. With the extracted core in its place
-conv5 took 2,260 s to 2,460 s with eleven runs sharing eight cores. `make conv VIN=1.0`
+A whole-circuit run costs about 45 s to 60 s of CPU a simulated microsecond on the core's
+schematic. In the whole run on c7fcb08, conv5 (the 48-clock wake-up and five conversions,
+25.2 us) took 1,152 s (ss_hot) to 1,421 s (ff_cold) of analysis, about 225 s for one 4 us
+conversion against the 60 s aimed at, which is listed in signoff/pending. `make conv VIN=1.0`
 simulates 9.2 us, as long as one offset sample, so it takes about 6 minutes. The whole `make
-test` took 30 minutes on 8 cores (1,802 s) in the run on 252681d, and 28 and 29 minutes on
-73c97d6 and 6ce378f.
+test` took 34 minutes on 8 cores (2,035 s) in the run on c7fcb08 and 37 minutes on 1aeb94f,
+above the 30 minutes aimed at.
 The settings study is in the simulation notes.
 
 ## Files
