@@ -283,7 +283,7 @@ class Row:
 
     def __init__(self, parity, avoid=()):
         self.parity, self.x, self.terminals, self.avoid = parity, 0, [], set(avoid)
-        self.shields = []  # (shielded net, x, y) of grounded risers beside a shielded riser
+        self.shields = []  # (charge node, x, y) of the grounded risers beside its riser
 
     def take(self, width):
         start = self.x
@@ -329,33 +329,31 @@ def quiet_columns(columns, nets):
                 or (chosen and (quiet or chosen[-1][1]) and abs(columns[at] - chosen[-1][0]) <= 2 * GRID)):
             at += 1
         if at >= len(columns) or (quiet and at == len(columns) - 1):
-            return None
+            raise ValueError(f"no room for the riser of {net}")
         chosen.append((columns[at], quiet))
         at += 1
     return [column for column, _ in chosen]
 
 
 def stack_slot(cell, row, stack, base, flip, padding=0, mirror=False):
+    # The share switch's gate takes the column between its two plates
     upper, lower = stack.bars()
-    nets = [net for net, _ in upper + lower]
-    if stack.name == "XDIV/XMSHN":
-        nets = [nets[0], nets[2], nets[1]]
+    order = [0, 2, 1] if stack.name == "XDIV/XMSHN" else list(range(len(upper) + len(lower)))
+    nets = [(upper + lower)[at][0] for at in order]
     count = len(nets) + 3 * sum(net in CHARGE_NODES for net in nets)
     inner = max(stack.active_length, count * 2 * GRID)
     x0, x1, columns = row.slot(inner + 2 * MARGIN + 2 * padding, count, 450)
     offset = (x0 + x1 - stack.active_length) // 2
     offset -= offset % 5
     picked = quiet_columns(columns[::-1] if mirror else columns, nets)
-    bars = [picked[0], picked[2], picked[1]] if stack.name == "XDIV/XMSHN" else picked
+    bars = [picked[order.index(at)] for at in range(len(order))]
     upper, lower = stack.draw(cell, offset, base, flip, bars, mirror)
-    terminals = [*upper.items(), *lower.items()]
-    if stack.name == "XDIV/XMSHN":
-        terminals = [terminals[0], terminals[2], terminals[1]]
-    for (net, y), column in zip(terminals, picked):
-        row.terminals.append((net, column, y, True))
 
-    # A grounded riser on each side of a charge node's riser, in the columns kept free for it
-    for (net, y), column in zip(terminals, picked):
+    # TERMINALS, with a grounded riser on each side of a charge node's riser in the columns kept free
+    terminals = [*upper.items(), *lower.items()]
+    for at, column in zip(order, picked):
+        net, y = terminals[at]
+        row.terminals.append((net, column, y, True))
         if net in CHARGE_NODES:
             row.shields += [(net, side, y) for side in (column - 2 * GRID, column + 2 * GRID) if side in columns]
     return x0, x1, offset
