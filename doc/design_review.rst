@@ -132,8 +132,8 @@ the run that covers each case, or says plainly that the part is not built yet.
        random stops on a timestep too small were Newton iterates running away in gate-stack
        nodes held only by subthreshold current. The late inputs of the strobe and clock gates
        now drive the top NMOS, and the interlocking gates of the core do the same.
-     - Simulation notes and README. conv5 took 1,152 s to 1,421 s of analysis in the whole run
-       on c7fcb08, about 50 s a simulated microsecond and 225 s a conversion against 60 s,
+     - Simulation notes and README. conv5 took 1,179 s to 1,419 s of analysis in the whole run
+       on d4c1760, about 50 s a simulated microsecond and 225 s a conversion against 60 s,
        listed in signoff/pending. The last two stops (conv5 at ss_cold, the offset bench's
        second sample on a CLK edge) are mended in the clock generator (design failures), and
        every run of that whole run went through.
@@ -144,7 +144,7 @@ the run that covers each case, or says plainly that the part is not built yet.
      - OTA sinks 1.25 times the tail (V7) and Cs.T discharged through a 150 uA limit. VG's
        first-step minimum is the own row vg_first_step at all five corners and both input
        extremes. convtop converts three inputs near full scale (`make top`).
-     - conv5 gives 0 LSB at all five corners in the whole run on c7fcb08, met.
+     - conv5 gives 0 LSB at all five corners in the whole run on d4c1760, met.
        vg_first_step is -0.285 V at ss_hot on the core's schematic and below the row at four
        corners, listed in signoff/pending. convtop ran only at ff_cold and ff_hot with the
        extracted core (6fa0bb9), where it read 4 to 6 codes high, and not on the schematic.
@@ -155,7 +155,7 @@ the run that covers each case, or says plainly that the part is not built yet.
      - The current-limited Cs.T discharge, whose slope hardly moves with the corner, and V7.
        For the drawn core, interlocked hand-overs, shielded bias nets and 1.25 times the OTA's
        current (design failures).
-     - settle bench, 0.010 LSB at ss_hot on the schematic (whole run on c7fcb08). core_step,
+     - settle bench, 0.010 LSB at ss_hot on the schematic (whole run on d4c1760). core_step,
        0.078 LSB at ss_hot on the extracted core (same run). On the extracted core at ss_hot,
        VCM dipped 1.9 mV 4 ns into the 1.97 V step and stood 0.19 mV low 50 ns after the phase
        opened and 0.18 mV low after 2 us (core_step deck on 00f8f80, run to 3 us outside CI),
@@ -166,7 +166,7 @@ the run that covers each case, or says plainly that the part is not built yet.
      - NMOS share switch alone, late C2.T dummy, a copy of C2's S-plate switch on C1.S, slowly
        opening S-plate switches with equal slow-offs, gate capacitors against the junctions'
        bend, and a bench reference that reads C1 and C2 with their temperature coefficient.
-     - divider bench, met at all five corners (worst 0.118 mV, ff_hot, whole run on c7fcb08)
+     - divider bench, met at all five corners (worst 0.118 mV, ff_hot, whole run on d4c1760)
        and over 10 mismatch samples at tt (0.074 mV subtract, 0.090 mV add, same run), with the
        plate and C2.S switches at the shortest L (design failures note).
    * - V5
@@ -174,7 +174,7 @@ the run that covers each case, or says plainly that the part is not built yet.
      - The start-up bench crawled through power-down and found no crossing at ff_cold.
      - Every node held in power-down, the bench started from the powered-down operating
        point, and a fast-start divider on VCM for half a microsecond after PD falls.
-     - startup bench at all five corners, 1.83 us to 1.93 us, met (whole run on c7fcb08).
+     - startup bench at all five corners, 1.83 us to 1.93 us, met (whole run on d4c1760).
    * - V6
      - medium
      - The strobe window's margin was tuned to 0.4 ns to 0.6 ns and not checked over mismatch.
@@ -183,7 +183,7 @@ the run that covers each case, or says plainly that the part is not built yet.
        wiring.
      - clkgen bench. Early margin at least 6.89 ns (ff_hot) and late at least 4.46 ns
        (ss_hot) over the corners, 7.94 ns and 6.62 ns over 10 samples at tt, met (whole run
-       on c7fcb08), after gate oxide on the strobe detector's trip node made the strobe about
+       on d4c1760), after gate oxide on the strobe detector's trip node made the strobe about
        2 ns later. A planted half-size ramp capacitor is caught by strobe_early_margin.
    * - V7
      - high
@@ -192,7 +192,7 @@ the run that covers each case, or says plainly that the part is not built yet.
      - Sinks 1.25 times the tail, now 250 uA against 200 uA, with the cascodes and the top
        mirror scaled to the branch current.
      - pm 68.9 deg to 71.9 deg with the drawn core's loads, settle 0.010 LSB at ss_hot, swing
-       margin 311 mV at ss_cold, power 2.26 mW at tt, all met (whole run on c7fcb08).
+       margin 311 mV at ss_cold, power 2.26 mW at tt, all met (whole run on d4c1760).
    * - V8
      - medium
      - The strobe delay followed AVDD, 14.66 ns after phi1e at ff_cold and 3.0 V.
@@ -206,7 +206,7 @@ the run that covers each case, or says plainly that the part is not built yet.
      - conv5 prints the largest gate-to-drain and gate-to-source voltage of the seven switches
        on VG, C2.S and Cs.T.
      - conv5 at all five corners, 3.51 V at tt and 3.83 V at ff_hot and ff_cold (whole run on
-       c7fcb08). Not yet compared with the kit's oxide rating, listed in signoff/pending as
+       d4c1760). Not yet compared with the kit's oxide rating, listed in signoff/pending as
        gate_stress.
    * - V10
      - low
@@ -219,7 +219,7 @@ the run that covers each case, or says plainly that the part is not built yet.
      - The divider revision of V4, the first-step repairs and the release order of the
        accumulator moved it. Which change moved it is not isolated.
      - offset bench at tt over 10 samples, -0.10 LSB to -0.32 LSB over eight (whole run on
-       c7fcb08). In samples 3 and 8 bit 8 decides against a residue of 0.35 mV and 0.43 mV, which
+       d4c1760). In samples 3 and 8 bit 8 decides against a residue of 0.35 mV and 0.43 mV, which
        the bench's own check refuses, since it leaves out the comparator's shift after its
        storage opens; the row is listed in signoff/pending. Without mismatch the transition is at -0.45 LSB on the core's LVS
        netlist (signoff sim on 6fa0bb9), so the systematic part is not yet within 0.25 LSB.
@@ -231,6 +231,6 @@ the run that covers each case, or says plainly that the part is not built yet.
      - The speed work of V1. The step bench starts from an operating point with nodesets, a
        servo closed through an inductor and 1e10 ohm of shunt on every node.
      - The whole run on 1aeb94f took 37 minutes on 8 cores and ended SIGNOFF FAIL on
-       first_transition, which is now listed. The run on c7fcb08, with the same figures, took 34
-       minutes, exited 0 and ended SIGNOFF OPEN for guillo and SIGNOFF PASS for guillo_core. Both
+       first_transition, which is now listed. The runs on c7fcb08 and d4c1760, with the same
+       figures, took 34 minutes each, exited 0 and ended SIGNOFF OPEN for guillo and SIGNOFF PASS for guillo_core. Both
        are above the 30 minutes aimed at, which signoff/pending records.

@@ -317,22 +317,22 @@ Codes high with the extracted core in the whole circuit
      the riser of the C2.T dummy's gate (6.8 fF), which rises while C2.S still hands its charge
      to VG. C2.S is now a shielded net too.
 
-   The grounded risers and the free columns cost settling, since they load OUT and inn as well:
-   core_step at ss_hot went from 0.075 LSB to 0.099 LSB with them on every shielded net, and is
-   0.078 LSB with them only on the charge nodes t1, t2, VG, Cs.T and C2.S (signoff sim of
-   signoff/guillo_core.toml, layout of 01ee2f4).
+   The free columns cost settling where they lengthen the wires of OUT and inn:
+   core_step at ss_hot gave 0.075 LSB on the earlier layout with the divider's present sizes,
+   0.099 LSB with free columns around the riser of every shielded net, and gives 0.078 LSB with
+   free columns and grounded risers only around the charge nodes t1, t2, VG, Cs.T and C2.S
+   (signoff sim of signoff/guillo_core.toml, the last on the layout of 01ee2f4).
 
    What is still open, from signoff sim of conv5 and of the settle bench on the whole circuit with
    the extraction of 01ee2f4 in place of the core's schematic (outside CI): conv5 reads
    3, 64 or 65, 129 or 130, 193 and 254 at all five corners, against 3, 64, 128, 191 and 252,
    so up to 2 codes high and rising with the code. The settle bench gives 0.141 LSB at ff_cold,
    0.113 LSB at tt and 0.092 LSB at ss_hot (the other two corners were not run), with VG down to
-   -0.237 V at ss_hot. Its error at
-   50 ns is a slow wander of OUT of about 0.5 mV that lasts some 400 ns and is the same at both
-   input extremes, so it does not come from the step itself, and moving the couplings of the bias
-   nets to ground did not remove it. The cause is not isolated. The whole circuit in
-   signoff/guillo.toml therefore still simulates the core's schematic, and signoff/pending keeps
-   the extracted core as open.
+   -0.237 V at ss_hot. Its error at 50 ns is a slow wander of OUT of about 0.5 mV that lasts
+   some 400 ns and is the same at both input extremes, so it does not come from the step itself,
+   and moving the couplings of the bias nets to ground did not remove it. The cause is not
+   isolated. The whole circuit in signoff/guillo.toml therefore still simulates the core's
+   schematic, and signoff/pending keeps the extracted core as open.
 
 VG below its row on the core's schematic
    The whole run on 252681d put VG's first-step minimum at -0.294 V at ss_hot on the core's
@@ -526,8 +526,8 @@ Timestep too small on an idle CLK edge and across a late trip
      points, against 1,236 s and 102,272 points in the whole run on 252681d.
 
    The LevelUp on CLK still throws its iterates to kilovolts on an idle CLK edge, and only its
-   surroundings now keep that from spreading. conv5 at the other three corners and the other
-   eight offset samples have not been run with the changes.
+   surroundings now keep that from spreading. In the whole run on d4c1760 every conv5 corner and
+   every offset sample ran through.
 
 Settle and swing benches swept an unpowered circuit
    The OTA gain sweep is a DC analysis of the whole deck, in which the ramped supplies read

@@ -40,9 +40,10 @@ the sequencer waits 48 clocks for the bias and the OTA before it accepts START.
 
 ## Results
 
-The figures below come from the whole sign-off run `make test` on a clean clone of c7fcb08
-(`CI=true HOME=$(mktemp -d) bash .ci/run`, 2026-12-26), which exited 0 in 34 minutes. The run on 1aeb94f, which
-differs only in signoff/pending, gave the same figures. The whole-circuit benches (conv5, offset,
+The figures below come from the whole sign-off run `make test` on a clean clone of d4c1760
+(`CI=true HOME=$(mktemp -d) bash .ci/run`, 2026-12-26), which exited 0 in 34 minutes. The runs on 1aeb94f and c7fcb08, which
+differ from it only in signoff/pending and in a layout script that draws the same shapes, gave the
+same figures. The whole-circuit benches (conv5, offset,
 settle, swing, startup) simulate the core's schematic, whose divider and OTA carry wire loads from
 an extraction of the drawn core, and the block benches (divider, clkgen, pm, noise) their blocks'
 schematics. settle_extracted comes from the drawn core as extracted, in
@@ -102,11 +103,11 @@ is on the list in signoff/pending, which `make test` prints.
 ## Simulation time
 
 A whole-circuit run costs about 45 s to 60 s of CPU a simulated microsecond on the core's
-schematic. In the whole run on c7fcb08, conv5 (the 48-clock wake-up and five conversions,
-25.2 us) took 1,152 s (ss_hot) to 1,421 s (ff_cold) of analysis, about 225 s for one 4 us
+schematic. In the whole run on d4c1760, conv5 (the 48-clock wake-up and five conversions,
+25.2 us) took 1,179 s (ss_hot) to 1,419 s (ff_cold) of analysis, about 225 s for one 4 us
 conversion against the 60 s aimed at, which is listed in signoff/pending. `make conv VIN=1.0`
 simulates 9.2 us, as long as one offset sample, so it takes about 6 minutes. The whole `make
-test` took 34 minutes on 8 cores (2,035 s) in the run on c7fcb08 and 37 minutes on 1aeb94f,
+test` took 34 minutes on 8 cores (2,057 s) in the run on d4c1760 and 37 minutes on 1aeb94f,
 above the 30 minutes aimed at.
 The settings study is in the simulation notes.
 
