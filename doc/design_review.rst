@@ -144,7 +144,9 @@ the run that covers each case, or says plainly that the part is not built yet.
      - OTA sinks 1.25 times the tail (V7) and Cs.T discharged through a 150 uA limit. VG's
        first-step minimum is the own row vg_first_step at all five corners and both input
        extremes. convtop converts three inputs near full scale (`make top`).
-     - conv5 gives 0 LSB at all five corners in the whole run on d4c1760, met.
+     - conv5 gives 0 LSB at all five corners on the core's schematic in the whole run on
+       d4c1760; on the extracted core it reads up to 2 LSB high against 1 (signoff sim on the
+       layout of 01ee2f4, outside CI), listed in signoff/pending as extracted_core.
        vg_first_step is -0.285 V at ss_hot on the core's schematic and below the row at four
        corners, listed in signoff/pending. convtop ran only at ff_cold and ff_hot with the
        extracted core (6fa0bb9), where it read 4 to 6 codes high, and not on the schematic.

@@ -35,6 +35,12 @@ comparator decides, so the capacitor count does not grow with resolution. A conv
 | DONE | out | DVDD | high for one CLK period when DOUT is new |
 | AVDD, DVDD, VSS | supply | | 3.0 V to 3.6 V, 1.08 V to 1.32 V, ground |
 
+The conversion figures below hold for VIN driven from a source of 10 kohm with no capacitor on the
+pin, as in every whole-circuit bench. Cs (1 pF) starts every acquisition at VSS, so the source
+supplies Cs x VIN each conversion, 0.5 uA on average at 2.0 V and 250 kS/s. Behind a filter
+capacitor on the pin, that current times the source resistance lowers VIN at the pin (24 mV, 3 LSB,
+behind 47 kohm, by Cs x VIN x 250 kS/s x R).
+
 The code is floor(VIN / LSB) with LSB = VREF / 256 = 7.8125 mV. After PD falls or RSTN rises
 the sequencer waits 48 clocks for the bias and the OTA before it accepts START.
 
@@ -47,14 +53,16 @@ same figures. The whole-circuit benches (conv5, offset,
 settle, swing, startup) simulate the core's schematic, whose divider and OTA carry wire loads from
 an extraction of the drawn core, and the block benches (divider, clkgen, pm, noise) their blocks'
 schematics. settle_extracted comes from the drawn core as extracted, in
-signoff/guillo_core.toml, which ended SIGNOFF PASS. With the extracted core in the whole circuit
-the conversions read up to 2 codes high (design failures), so that step is still open and listed.
+signoff/guillo_core.toml, which ended SIGNOFF PASS. The whole circuit with the extracted core in
+place of the core's schematic was run only outside CI (signoff sim on the layout of 01ee2f4); its
+conversion figures are in the convert_tt and code_error rows, and the step is listed in
+signoff/pending as extracted_core.
 signoff/guillo.toml ended SIGNOFF OPEN, with every failure on signoff/pending.
 
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
-| convert_tt | at most 1 LSB | 0 LSB | tt | schematic | met |
-| code_error | at most 1 LSB | 0 LSB at all five corners | ss_cold to ff_hot | schematic | met |
+| convert_tt | at most 1 LSB | 0 LSB on the schematic, 2 LSB on the extracted core | tt | schematic and extracted core | 0 LSB on the schematic; fails on the extracted core, up to 2 LSB against 1; pending |
+| code_error | at most 1 LSB | 0 LSB on the schematic, 2 LSB on the extracted core, at all five corners | ss_cold to ff_hot | schematic and extracted core | 0 LSB on the schematic; fails on the extracted core, up to 2 LSB against 1 at all five corners; pending |
 | conversion_clocks | 40 clocks | 40 clocks | all five | schematic | met |
 | power | at most 3 mW | 2.26 mW | tt | schematic | met |
 | first_transition | -1 LSB to 1 LSB, 10 samples | -0.10 LSB to -0.32 LSB over eight samples; samples 3 and 8 refused by the bench's own check | tt | schematic | open, pending |
