@@ -61,8 +61,8 @@ signoff/guillo.toml ended SIGNOFF OPEN, with every failure on signoff/pending.
 
 | row | limit | figure | corner | source | status |
 |---|---|---|---|---|---|
-| convert_tt | at most 1 LSB | 0 LSB on the schematic, 2 LSB on the extracted core | tt | schematic and extracted core | 0 LSB on the schematic; fails on the extracted core, up to 2 LSB against 1; pending |
-| code_error | at most 1 LSB | 0 LSB on the schematic, 2 LSB on the extracted core, at all five corners | ss_cold to ff_hot | schematic and extracted core | 0 LSB on the schematic; fails on the extracted core, up to 2 LSB against 1 at all five corners; pending |
+| convert_tt | at most 1 LSB | 0 LSB on the schematic, 2 LSB on the extracted core | tt | schematic and extracted core | fails on the extracted core, 2 LSB against 1; pending |
+| code_error | at most 1 LSB | 0 LSB on the schematic, 2 LSB on the extracted core, at all five corners | ss_cold to ff_hot | schematic and extracted core | fails on the extracted core, 2 LSB against 1; pending |
 | conversion_clocks | 40 clocks | 40 clocks | all five | schematic | met |
 | power | at most 3 mW | 2.26 mW | tt | schematic | met |
 | first_transition | -1 LSB to 1 LSB, 10 samples | -0.10 LSB to -0.32 LSB over eight samples; samples 3 and 8 refused by the bench's own check | tt | schematic | open, pending |
