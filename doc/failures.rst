@@ -335,7 +335,7 @@ Codes high with the extracted core in the whole circuit
    schematic, and signoff/pending keeps the extracted core as open.
 
 VG below its row on the core's schematic
-   The whole run on 252681d put VG's first-step minimum at -0.294 V at ss_hot on the core's
+   The whole run on a663820 put VG's first-step minimum at -0.285 V at ss_hot on the core's
    schematic, below the -0.2 V row at four corners, while the same step bench on the extracted
    core gave -0.189 V at ss_hot (signoff sim on 00f8f80). The accumulator's schematic still
    carries 1 fF on each control net against the 15 fF to 65 fF drawn, so its release and
@@ -526,8 +526,8 @@ Timestep too small on an idle CLK edge and across a late trip
      points, against 1,236 s and 102,272 points in the whole run on 252681d.
 
    The LevelUp on CLK still throws its iterates to kilovolts on an idle CLK edge, and only its
-   surroundings now keep that from spreading. In the whole run on d4c1760 every conv5 corner and
-   every offset sample ran through.
+   surroundings now keep that from spreading. In the whole runs on d4c1760 and a663820 every
+   conv5 corner and every offset sample ran through.
 
 Settle and swing benches swept an unpowered circuit
    The OTA gain sweep is a DC analysis of the whole deck, in which the ramped supplies read

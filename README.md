@@ -46,10 +46,10 @@ the sequencer waits 48 clocks for the bias and the OTA before it accepts START.
 
 ## Results
 
-The figures below come from the whole sign-off run `make test` on a clean clone of d4c1760
-(`CI=true HOME=$(mktemp -d) bash .ci/run`, 2026-12-26), which exited 0 in 34 minutes. The runs on 1aeb94f and c7fcb08, which
-differ from it only in signoff/pending and in a layout script that draws the same shapes, gave the
-same figures. The whole-circuit benches (conv5, offset,
+The figures below come from the whole sign-off run `make test` on a clean clone of a663820
+(`CI=true HOME=$(mktemp -d) bash .ci/run`, 2026-12-26), which exited 0 in 51 minutes. That clone
+had no copy of the shared lock beside it, so signoff printed its lock check as not applicable and
+compared nothing. The run on d4c1760, with the same circuits, gave the same figures. The whole-circuit benches (conv5, offset,
 settle, swing, startup) simulate the core's schematic, whose divider and OTA carry wire loads from
 an extraction of the drawn core, and the block benches (divider, clkgen, pm, noise) their blocks'
 schematics. settle_extracted comes from the drawn core as extracted, in
@@ -110,13 +110,15 @@ is on the list in signoff/pending, which `make test` prints.
 
 ## Simulation time
 
-A whole-circuit run costs about 45 s to 60 s of CPU a simulated microsecond on the core's
-schematic. In the whole run on d4c1760, conv5 (the 48-clock wake-up and five conversions,
-25.2 us) took 1,179 s (ss_hot) to 1,419 s (ff_cold) of analysis, about 225 s for one 4 us
-conversion against the 60 s aimed at, which is listed in signoff/pending. `make conv VIN=1.0`
-simulates 9.2 us, as long as one offset sample, so it takes about 6 minutes. The whole `make
-test` took 34 minutes on 8 cores (2,057 s) in the run on d4c1760 and 37 minutes on 1aeb94f,
-above the 30 minutes aimed at.
+A whole-circuit run costs about 53 s to 85 s of CPU a simulated microsecond on the core's
+schematic (whole run on a663820). There conv5 (the 48-clock wake-up and five conversions,
+25.2 us) took 1,792 s (ss_hot) to 2,147 s (ff_cold) of analysis, about 285 s to 340 s for one
+4 us conversion against the 60 s aimed at, which is listed in signoff/pending. Each offset sample
+simulates 9.2 us and took 483 s to 515 s. `make conv VIN=1.0` simulates the same 9.2 us, so it
+should take about 9 minutes; it was not timed. The whole `make test` took 51 minutes on 8 cores
+(3,036 s) in the run on a663820, against 34 minutes for the same circuits in the run on d4c1760.
+Why this run was slower was not looked into. Its simulations took 18,281 s of analysis in all,
+so on a CI machine with 2 cores the run would take at least 152 minutes and be cut at 120.
 The settings study is in the simulation notes.
 
 ## Files
